@@ -1,0 +1,55 @@
+* hyst: ramp trip points and the bistable pair
+
+.option method=gear reltol=1e-4 gminsteps=0 srcsteps=0 itl1=1000
+
+vsupply vdd 0 {vdd}
+
+* ramp pair, each copy from its own operating point
+vup inup 0 pwl(0 0 1m {vdd})
+xup inup outup vdd 0 schmitt
+cup outup 0 100f
+vdown indown 0 pwl(0 {vdd} 1m 0)
+xdown indown outdown vdd 0 schmitt
+cdown outdown 0 100f
+
+* bistable pair at 1.65 V
+vmid inmid 0 1.65
+xlow inmid outlow vdd 0 schmitt
+xhigh inmid outhigh vdd 0 schmitt
+
+.nodeset v(xup.a)=0 v(xup.m)={vdd} v(outup)=0
+.nodeset v(xdown.a)={vdd} v(xdown.m)=0 v(outdown)={vdd}
+.nodeset v(xlow.a)={1.65*0.8} v(xlow.m)={vdd} v(outlow)=0
+.nodeset v(xhigh.a)={1.65*0.8+vdd*0.2} v(xhigh.m)=0 v(outhigh)={vdd}
+
+.control
+op
+let supply = v(vdd)
+let low = v(outlow)
+let high = v(outhigh)
+let gap = high - low
+if (low > 0.3) | (high < supply - 0.3)
+  echo bistable: outputs $&low and $&high are not both within 0.3 V of their rails
+  let gap = 0
+end
+let gap_v = gap
+print gap_v
+
+tran 0.3u 1m 0 0.3u
+let supply = v(vdd)[0]
+let half = supply / 2
+meas tran vh find v(inup) when v(outup)=$&half cross=1
+meas tran vl find v(indown) when v(outdown)=$&half cross=1
+let width = vh - vl
+print width
+
+let top = supply + 0.5
+let limit = 0
+foreach node xup.a xup.m outup xdown.a xdown.m outdown
+  let peak = vecmax(v($node))
+  let floor = vecmin(v($node))
+  if (peak > top) | (floor < -0.5)
+    echo Error: node $node leaves the rails, $&floor to $&peak V
+  end
+end
+.endc

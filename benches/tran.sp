@@ -1,0 +1,64 @@
+* tran: 10 kHz triangle and edge delay against the ramp trip points
+
+.option method=gear reltol=1e-4 gminsteps=0 srcsteps=0 itl1=1000
+
+vsupply vdd 0 {vdd}
+
+* ramp pair for the dc reference
+vup inup 0 pwl(0 0 1m {vdd})
+xup inup outup vdd 0 schmitt
+cup outup 0 100f
+vdown indown 0 pwl(0 {vdd} 1m 0)
+xdown indown outdown vdd 0 schmitt
+cdown outdown 0 100f
+
+* 1 ns edges rail to rail, then a 10 khz triangle
+* the edges come first because meas keeps only seven digits of a time
+vsignal insig 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 5u 0 55u {vdd} 105u 0)
+xsignal insig outsig vdd 0 schmitt
+csignal outsig 0 100f
+
+.nodeset v(xup.a)=0 v(xup.m)={vdd} v(outup)=0
+.nodeset v(xdown.a)={vdd} v(xdown.m)=0 v(outdown)={vdd}
+.nodeset v(xsignal.a)=0 v(xsignal.m)={vdd} v(outsig)=0
+
+.control
+tran 0.3u 1m 0 0.3u
+let supply = v(vdd)[0]
+let half = supply / 2
+meas tran vh find v(inup) when v(outup)=$&half cross=1
+meas tran vl find v(indown) when v(outdown)=$&half cross=1
+set supply = $&supply
+set half = $&half
+set vh = $&vh
+set vl = $&vl
+foreach node xup.a xup.m outup xdown.a xdown.m outdown
+  let peak = vecmax(v($node))
+  let floor = vecmin(v($node))
+  if (peak > $supply + 0.5) | (floor < -0.5)
+    echo Error: node $node leaves the rails in the ramp, $&floor to $&peak V
+  end
+end
+
+* 15 ns is 1 mV of the triangle
+tran 15n 105u 0 15n
+meas tran vh_triangle find v(insig) when v(outsig)=$half rise=2
+meas tran vl_triangle find v(insig) when v(outsig)=$half fall=2
+let vh_shift_mv = abs(vh_triangle - $vh) * 1000
+let vl_shift_mv = abs(vl_triangle - $vl) * 1000
+print vh_shift_mv vl_shift_mv
+meas tran input_rise when v(insig)=$vh rise=1
+meas tran output_rise when v(outsig)=$half rise=1
+meas tran input_fall when v(insig)=$vl fall=1
+meas tran output_fall when v(outsig)=$half fall=1
+let rise_ns = (output_rise - input_rise) * 1e9
+let fall_ns = (output_fall - input_fall) * 1e9
+print rise_ns fall_ns
+foreach node xsignal.a xsignal.m outsig
+  let peak = vecmax(v($node))
+  let floor = vecmin(v($node))
+  if (peak > $supply + 0.5) | (floor < -0.5)
+    echo Error: node $node leaves the rails, $&floor to $&peak V
+  end
+end
+.endc

@@ -1,0 +1,257 @@
+"""Manhattan maze router on a grid of two metals above the device metal."""
+
+import heapq
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import layer, to_dbu
+
+
+class RouteError(Exception):
+    pass
+
+
+@dataclass
+class Pin:
+    net: str
+    box: db.Box
+    name: str
+
+
+@dataclass
+class Net:
+    name: str
+    pins: list
+    access: dict = field(default_factory=dict)
+    stubs: dict = field(default_factory=dict)
+    nodes: set = field(default_factory=set)
+    edges: set = field(default_factory=set)
+    ends: set = field(default_factory=set)
+
+
+STEP, WRONG_WAY, VIA = 1, 4, 3
+
+
+class Router:
+    def __init__(self, layout, kit, area):
+        route = kit["layout"]["route"]
+        self.layout = layout
+        self.pitch = to_dbu(layout, route["pitch"])
+        self.wire = to_dbu(layout, route["wire"])
+        self.pad = to_dbu(layout, route["pad"])
+        self.via = to_dbu(layout, route["via"])
+        self.access_space = to_dbu(layout, route["access_space"])
+        self.min_area = route["min_area"]
+        self.access_layer = layer(layout, kit, route["access_layer"])
+        self.layers = [layer(layout, kit, name) for name in route["layers"]]
+        self.vias = [layer(layout, kit, name) for name in route["vias"]]
+        self.text = layer(layout, kit, f"{route['layers'][0]}_text")
+        self.pin = layer(layout, kit, f"{route['layers'][0]}_pin")
+        self.preferred = [0 if direction == "horizontal" else 1 for direction in route["directions"]]
+        margin = to_dbu(layout, route["margin"])
+        area = area.enlarged(margin, margin)
+        self.columns = range(-(-area.left // self.pitch), area.right // self.pitch + 1)
+        self.rows = range(-(-area.bottom // self.pitch), area.top // self.pitch + 1)
+        self.owner = {}
+        self.nets = {}
+
+    def point(self, node):
+        return db.Point(node[1] * self.pitch, node[2] * self.pitch)
+
+    def where(self, node):
+        return f"({node[1] * self.pitch * self.layout.dbu:.3f}, {node[2] * self.pitch * self.layout.dbu:.3f}) um"
+
+    def square(self, centre, size):
+        half = size // 2
+        return db.Box(centre.x - half, centre.y - half, centre.x - half + size, centre.y - half + size)
+
+    def route(self, cell, pins):
+        """Route every net of pins and draw it into cell; nothing is drawn unless every net routes."""
+        nets = {}
+        for pin in pins:
+            nets.setdefault(pin.net, Net(pin.net, [])).pins.append(pin)
+        self.choose_access(cell, nets)
+
+        order = sorted(nets, key=lambda name: self.spread(nets[name]))
+        for _ in range(len(order) + 1):
+            failed = self.route_all(nets, order)
+            if failed is None:
+                break
+            name, error = failed
+            if order[0] == name:
+                raise error
+            order.remove(name)
+            order.insert(0, name)
+        else:
+            raise error
+
+        self.nets = nets
+        self.draw(cell)
+        return nets
+
+    def spread(self, net):
+        box = db.Box()
+        for pin in net.pins:
+            box += pin.box
+        return box.width() + box.height()
+
+    # pin access
+
+    def choose_access(self, cell, nets):
+        metal = db.Region(cell.begin_shapes_rec(self.access_layer)).merged()
+        own = {}
+        for name, net in nets.items():
+            own[name] = metal.interacting(db.Region([pin.box for pin in net.pins]))
+        for first in nets:
+            for second in nets:
+                if first < second and not (own[first] & own[second]).is_empty():
+                    raise RouteError(f"nets {first} and {second} share device metal at {(own[first] & own[second]).bbox()}")
+
+        taken, placed = {}, []
+        for name, net in nets.items():
+            foreign = metal - own[name]
+            foreign += db.Region([stub for holder, stub in placed if holder != name])
+            for pin in net.pins:
+                node, stub = self.access_for(pin, foreign, taken)
+                taken[node] = name
+                placed.append((name, stub))
+                net.access[pin.name] = node
+                net.stubs[pin.name] = stub
+        self.owner = dict(taken)
+
+    def access_for(self, pin, foreign, taken):
+        box = pin.box
+        columns = range(-(-(box.left - self.pitch) // self.pitch), (box.right + self.pitch) // self.pitch + 1)
+        rows = range(-(-(box.bottom - self.pitch) // self.pitch), (box.top + self.pitch) // self.pitch + 1)
+        candidates = []
+        for i in columns:
+            for j in rows:
+                if i not in self.columns or j not in self.rows:
+                    continue
+                centre = db.Point(i * self.pitch, j * self.pitch)
+                pad = self.square(centre, self.pad)
+                nearest = db.Point(min(max(centre.x, box.left), box.right), min(max(centre.y, box.bottom), box.top))
+                stub = pad + self.square(nearest, self.pad)
+                outside = stub.area() - (stub & box).area()
+                candidates.append((outside, centre.sq_distance(box.center()), (0, i, j), stub))
+        for _, _, node, stub in sorted(candidates):
+            if node in taken:
+                continue
+            if (foreign & db.Region(stub.enlarged(self.access_space, self.access_space))).is_empty():
+                return node, stub
+        raise RouteError(f"net {pin.net}: no free access point for pin {pin.name} at "
+                         f"({box.center().x * self.layout.dbu:.3f}, {box.center().y * self.layout.dbu:.3f}) um")
+
+    # routing
+
+    def route_all(self, nets, order):
+        owner = dict(self.owner)
+        for net in nets.values():
+            net.nodes, net.edges, net.ends = set(), set(), set()
+        for name in order:
+            try:
+                self.route_net(nets[name], owner)
+            except RouteError as error:
+                return name, error
+        self.owner = owner
+        return None
+
+    def route_net(self, net, owner):
+        targets = {node: pin for pin, node in net.access.items()}
+        first = next(iter(net.access.values()))
+        net.nodes = {first}
+        del targets[first]
+        while targets:
+            path = self.search(net, owner, set(targets))
+            if path is None:
+                node = min(targets, key=lambda node: node[1:])
+                raise RouteError(f"net {net.name}: route blocked, pin {targets[node]} at {self.where(node)} can't be reached")
+            for a, b in zip(path, path[1:]):
+                net.edges.add((min(a, b), max(a, b)))
+            for node in path:
+                net.nodes.add(node)
+                owner[node] = net.name
+                targets.pop(node, None)
+        self.fill(net, owner)
+
+    def neighbours(self, node):
+        k, i, j = node
+        yield (1 - k, i, j), VIA
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            if i + di in self.columns and j + dj in self.rows:
+                along = 0 if dj == 0 else 1
+                yield (k, i + di, j + dj), STEP if along == self.preferred[k] else WRONG_WAY
+
+    def search(self, net, owner, targets):
+        cost = {node: 0 for node in net.nodes}
+        previous = {}
+        queue = [(0, node) for node in net.nodes]
+        heapq.heapify(queue)
+        while queue:
+            spent, node = heapq.heappop(queue)
+            if spent > cost.get(node, spent):
+                continue
+            if node in targets:
+                path = [node]
+                while path[-1] in previous:
+                    path.append(previous[path[-1]])
+                return path[::-1]
+            for after, step in self.neighbours(node):
+                holder = owner.get(after)
+                if holder is not None and holder != net.name:
+                    continue
+                total = spent + step
+                if total < cost.get(after, total + 1):
+                    cost[after] = total
+                    previous[after] = node
+                    heapq.heappush(queue, (total, after))
+        return None
+
+    def fill(self, net, owner):
+        """Lengthen a lone via landing to a free neighbour, so that the metal around it meets the minimum area."""
+        touched = {(node, other) for a, b in net.edges for node, other in ((a, b), (b, a)) if a[0] == b[0]}
+        for node in sorted(net.nodes):
+            if any(first == node for first, _ in touched):
+                continue
+            for after, step in sorted(self.neighbours(node), key=lambda item: item[1]):
+                if after[0] != node[0] or after in owner:
+                    continue
+                owner[after] = net.name
+                net.nodes.add(after)
+                net.ends.add(after)
+                net.edges.add((min(node, after), max(node, after)))
+                break
+            else:
+                raise RouteError(f"net {net.name}: no room to widen the lone via landing at {self.where(node)}")
+
+    # drawing
+
+    def draw(self, cell):
+        for net in self.nets.values():
+            shapes = [cell.shapes(index) for index in self.layers]
+            for stub in net.stubs.values():
+                cell.shapes(self.access_layer).insert(stub)
+            for node in net.access.values():
+                centre = self.point(node)
+                cell.shapes(self.vias[0]).insert(self.square(centre, self.via))
+                shapes[0].insert(self.square(centre, self.pad))
+            for node in net.ends:
+                shapes[node[0]].insert(self.square(self.point(node), self.pad))
+            for a, b in net.edges:
+                first, second = self.point(a), self.point(b)
+                if a[0] != b[0]:
+                    cell.shapes(self.vias[1]).insert(self.square(first, self.via))
+                    for k in (0, 1):
+                        shapes[k].insert(self.square(first, self.pad))
+                    continue
+                half = self.wire // 2
+                box = db.Box(first, second).enlarged(half, half)
+                shapes[a[0]].insert(box)
+
+    def label(self, cell, net, text=None):
+        """A text and a pin shape on the first routing metal at one of the net's access points."""
+        node = min(self.nets[net].access.values())
+        centre = self.point(node)
+        cell.shapes(self.text).insert(db.Text(text or net, db.Trans(centre)))
+        cell.shapes(self.pin).insert(self.square(centre, self.pad))
