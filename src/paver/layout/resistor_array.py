@@ -74,9 +74,9 @@ def draw(layout, primitives, model, w, l, slots, origin, space):
     pitch = device.outline.width() + to_dbu(layout, space)
     units = []
     for k, (role, name, nets) in enumerate(slots):
-        shift = db.Trans(db.Point(k * pitch - device.outline.left, -device.outline.bottom))
+        shift = db.Trans(db.Vector(k * pitch - device.outline.left, -device.outline.bottom))
         cell.insert(db.CellInstArray(device.cell.cell_index(), shift))
-        place = db.Trans(origin) * shift
+        place = db.Trans(db.Vector(origin)) * shift
         units.append(Unit(role, name, nets, place * device.body,
                           {side: place * device.pins[side][0] for side in ("bottom", "top")}))
     return cell, units

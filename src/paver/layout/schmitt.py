@@ -1,0 +1,232 @@
+"""Layout of the Schmitt trigger from its schematic: inverters, resistor array, taps, routing and labels."""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kits
+from . import LayoutError, new_layout, primitives, to_dbu
+from . import resistor_array
+from .router import Pin, RouteError, Router
+
+SUBCKT = "schmitt"
+INPUT, NODE_A, OUTPUT = "in", "a", "out"
+INTERNAL = ("a", "m")
+UNITS = {"u": 1.0, "n": 1e-3}
+
+
+class SchematicError(Exception):
+    pass
+
+
+@dataclass
+class Element:
+    name: str
+    model: str
+    nets: list
+    w: float
+    l: float
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    elements: list
+
+
+def length(text, where, key):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([un])", text.lower())
+    if not match:
+        raise SchematicError(f"{where}: {key}={text} is not a length such as 1.5u")
+    return round(float(match[1]) * UNITS[match[2]], 6)
+
+
+def parse(path, kit, name=SUBCKT):
+    """The subcircuit name of a SPICE file, with the kit's transistors and resistors as elements."""
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"schematic {path} is missing")
+    lines = []
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        text = text.split("$")[0].strip()
+        if text.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+        elif text and not text.startswith("*"):
+            lines.append((number, text))
+
+    devices = kit["devices"]
+    pins = {devices["nfet"]: 4, devices["pfet"]: 4, devices["resistor"]: 3}
+    circuit = None
+    for number, text in lines:
+        where = f"{path}:{number}"
+        words = text.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if circuit is None and len(words) > 1 and words[1] == name:
+                circuit = Circuit(name, [word for word in words[2:] if "=" not in word], [])
+            continue
+        if circuit is None:
+            continue
+        if keyword == ".ends":
+            break
+        if not keyword.startswith("x"):
+            raise SchematicError(f"{where}: only x instances of {', '.join(pins)} can be drawn, not {words[0]}")
+        parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        if not plain or plain[-1] not in pins:
+            raise SchematicError(f"{where}: {words[0]} is no instance of {', '.join(pins)}")
+        model, nets = plain[-1], plain[:-1]
+        if len(nets) != pins[model]:
+            raise SchematicError(f"{where}: {words[0]} has {len(nets)} nets, {model} takes {pins[model]}")
+        if "m" in parameters:
+            raise SchematicError(f"{where}: {words[0]} has m=; repeat the instance instead")
+        for key in ("w", "l"):
+            if key not in parameters:
+                raise SchematicError(f"{where}: {words[0]} has no {key}=")
+        circuit.elements.append(Element(words[0], model, nets, length(parameters["w"], where, "w"), length(parameters["l"], where, "l")))
+    else:
+        if circuit is not None:
+            raise SchematicError(f"{path}: .subckt {name} has no .ends")
+    if circuit is None:
+        raise SchematicError(f"{path}: no .subckt {name}")
+    if not circuit.elements:
+        raise SchematicError(f"{path}: .subckt {name} holds no devices")
+    return circuit
+
+
+def one_net(elements, index, what):
+    nets = {element.nets[index] for element in elements}
+    if len(nets) != 1:
+        raise LayoutError(f"the {what} must all be on one net, not {', '.join(sorted(nets))}")
+    return nets.pop()
+
+
+def stages(transistors):
+    """Transistors grouped by their gate net, in the order the schematic first names each gate."""
+    groups = {}
+    for element in transistors:
+        groups.setdefault(element.nets[1], []).append(element)
+    return list(groups.values())
+
+
+def build(kit, circuit):
+    """The drawn layout of circuit and the router that wired it."""
+    devices = kit["devices"]
+    nfets = [element for element in circuit.elements if element.model == devices["nfet"]]
+    pfets = [element for element in circuit.elements if element.model == devices["pfet"]]
+    resistors = [element for element in circuit.elements if element.model == devices["resistor"]]
+    if not nfets or not pfets or not resistors:
+        raise LayoutError(f"{circuit.name} needs nfets, pfets and resistors")
+    substrate = one_net(nfets + resistors, -1, "bulks of the nfets and resistors")
+    well = one_net(pfets, -1, "bulks of the pfets")
+
+    # resistor roles
+    w, l = resistor_array.check_equal(resistors)
+    r1 = resistor_array.chain(resistors, INPUT, NODE_A)
+    r2 = resistor_array.chain(resistors, NODE_A, OUTPUT, exclude={element.name for element, _ in r1})
+    if len(r1) + len(r2) != len(resistors):
+        chained = {element.name for element, _ in r1 + r2}
+        stray = [element.name for element in resistors if element.name not in chained]
+        raise LayoutError(f"resistors {', '.join(stray)} are in neither R1 nor R2")
+    roles = resistor_array.order(len(r1), len(r2))
+    slots = resistor_array.assign(roles, r1, r2, substrate)
+
+    layout = new_layout(kit)
+    kit_cells = primitives(kit, layout)
+    place = kit["layout"]["place"]
+    space = {key: to_dbu(layout, value) for key, value in place.items()}
+    top = layout.create_cell(circuit.name)
+    pins = []
+
+    def put(device, x, y, prefix, nets):
+        """Place device with its outline's lower left at (x, y); returns the placed outline."""
+        shift = db.Trans(db.Vector(x - device.outline.left, y - device.outline.bottom))
+        top.insert(db.CellInstArray(device.cell.cell_index(), shift))
+        for terminal, net in nets.items():
+            for box in device.pins[terminal]:
+                pins.append(Pin(net, shift * box, f"{prefix}.{terminal}"))
+        return shift * device.outline
+
+    # transistor rows, one column per stage
+    groups = [(group, [element for element in group if element in pfets], [element for element in group if element in nfets])
+              for group in stages(nfets + pfets)]
+    built = {}
+    for element in nfets + pfets:
+        side = "top" if element in nfets else "bottom"
+        built[element.name] = kit_cells.transistor(element.model, element.w, element.l, side)
+
+    row_n = 0
+    row_p = row_n + max(built[element.name].outline.height() for element in nfets) + space["row_space"]
+    outlines = {"n": [], "p": []}
+    x = 0
+    for _, p_row, n_row in groups:
+        right = x
+        for kind, row, y in (("p", p_row, row_p), ("n", n_row, row_n)):
+            column = x
+            for element in row:
+                device = built[element.name]
+                box = put(device, column, y, element.name, dict(zip("dgs", element.nets[:3])))
+                outlines[kind].append(box)
+                column = box.right + space["device_space"]
+            right = max(right, column - space["device_space"])
+        x = right + space["device_space"]
+    block = db.Box()
+    for box in outlines["n"] + outlines["p"]:
+        block += box
+
+    # taps along the rows
+    span = (block.right - block.left) * layout.dbu
+    substrate_tap = kit_cells.tap("substrate", round(span, 3))
+    well_tap = kit_cells.tap("well", round(span, 3))
+    bottom = row_n - space["tap_space"] - substrate_tap.outline.height()
+    put(substrate_tap, block.left, bottom, "substrate_tap", {"tap": substrate})
+    top_p = max(box.top for box in outlines["p"])
+    well_box = put(well_tap, block.left, top_p + space["tap_space"], "well_tap", {"tap": well})
+    kit_cells.wells(top, outlines["p"] + [well_box], outlines["n"] + outlines["p"])
+
+    # resistor array beside the transistors
+    corner = db.Point(block.right + space["block_space"], bottom)
+    array_cell, units = resistor_array.draw(layout, kit_cells, devices["resistor"], w, l, slots, corner, place["array_space"])
+    top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans(db.Vector(corner))))
+    for unit in units:
+        for side in ("bottom", "top"):
+            pins.append(Pin(unit.nets[side], unit.pins[side], f"{unit.name}.{side}"))
+
+    router = Router(layout, kit, top.bbox())
+    router.route(top, pins)
+    for net in circuit.ports + [net for net in INTERNAL if net not in circuit.ports]:
+        if net not in router.nets:
+            raise LayoutError(f"net {net} has no pin in the layout")
+        router.label(top, net)
+    return layout, top, units
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m paver.layout.schmitt", description=__doc__)
+    parser.add_argument("--kit", required=True, choices=kits.KNOWN)
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--out", required=True)
+    options = parser.parse_args(argv)
+    try:
+        kit = kits.load(options.kit)
+        circuit = parse(options.schematic, kit)
+        layout, top, _ = build(kit, circuit)
+    except (kits.KitError, SchematicError, LayoutError, RouteError) as error:
+        print(f"schmitt: {error}", file=sys.stderr)
+        return 1
+    out = Path(options.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    saving = db.SaveLayoutOptions()
+    saving.write_context_info = False
+    layout.write(str(out), saving)
+    print(f"{out}: {top.name}, {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
