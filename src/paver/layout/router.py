@@ -31,10 +31,11 @@ class Net:
 
 
 STEP, WRONG_WAY, VIA = 1, 4, 3
+BLOCKED = "a blockage"
 
 
 class Router:
-    def __init__(self, layout, kit, area):
+    def __init__(self, layout, kit, area, blockages=None):
         route = kit["layout"]["route"]
         self.layout = layout
         self.pitch = to_dbu(layout, route["pitch"])
@@ -42,6 +43,7 @@ class Router:
         self.pad = to_dbu(layout, route["pad"])
         self.via = to_dbu(layout, route["via"])
         self.access_space = to_dbu(layout, route["access_space"])
+        self.space = route["space"]
         self.min_area = route["min_area"]
         self.access_layer = layer(layout, kit, route["access_layer"])
         self.layers = [layer(layout, kit, name) for name in route["layers"]]
@@ -53,14 +55,29 @@ class Router:
         area = area.enlarged(margin, margin)
         self.columns = range(-(-area.left // self.pitch), area.right // self.pitch + 1)
         self.rows = range(-(-area.bottom // self.pitch), area.top // self.pitch + 1)
-        self.owner = {}
         self.nets = {}
+        self.owner = {}
+        for k, region in enumerate(blockages or []):
+            self.block(k, region)
+
+    def block(self, k, region):
+        """Keep routing layer k clear of region, with room for a pad and the metal space."""
+        reach = self.pad // 2 + to_dbu(self.layout, self.space)
+        for polygon in region.sized(reach - 1).merged().each():
+            box = polygon.bbox()
+            for i in range(-(-box.left // self.pitch), box.right // self.pitch + 1):
+                for j in range(-(-box.bottom // self.pitch), box.top // self.pitch + 1):
+                    if polygon.inside(db.Point(i * self.pitch, j * self.pitch)):
+                        self.owner[(k, i, j)] = BLOCKED
 
     def point(self, node):
         return db.Point(node[1] * self.pitch, node[2] * self.pitch)
 
     def where(self, node):
         return f"({node[1] * self.pitch * self.layout.dbu:.3f}, {node[2] * self.pitch * self.layout.dbu:.3f}) um"
+
+    def where_box(self, box):
+        return f"({box.center().x * self.layout.dbu:.3f}, {box.center().y * self.layout.dbu:.3f}) um"
 
     def square(self, centre, size):
         half = size // 2
@@ -105,8 +122,9 @@ class Router:
             own[name] = metal.interacting(db.Region([pin.box for pin in net.pins]))
         for first in nets:
             for second in nets:
-                if first < second and not (own[first] & own[second]).is_empty():
-                    raise RouteError(f"nets {first} and {second} share device metal at {(own[first] & own[second]).bbox()}")
+                shared = own[first] & own[second]
+                if first < second and not shared.is_empty():
+                    raise RouteError(f"nets {first} and {second} share device metal at {self.where_box(shared.bbox())}")
 
         taken, placed = {}, []
         for name, net in nets.items():
@@ -118,7 +136,7 @@ class Router:
                 placed.append((name, stub))
                 net.access[pin.name] = node
                 net.stubs[pin.name] = stub
-        self.owner = dict(taken)
+        self.owner.update(taken)
 
     def access_for(self, pin, foreign, taken):
         box = pin.box
@@ -136,12 +154,11 @@ class Router:
                 outside = stub.area() - (stub & box).area()
                 candidates.append((outside, centre.sq_distance(box.center()), (0, i, j), stub))
         for _, _, node, stub in sorted(candidates):
-            if node in taken:
+            if node in taken or node in self.owner:
                 continue
             if (foreign & db.Region(stub.enlarged(self.access_space, self.access_space))).is_empty():
                 return node, stub
-        raise RouteError(f"net {pin.net}: no free access point for pin {pin.name} at "
-                         f"({box.center().x * self.layout.dbu:.3f}, {box.center().y * self.layout.dbu:.3f}) um")
+        raise RouteError(f"net {pin.net}: no free access point for pin {pin.name} at {self.where_box(box)}")
 
     # routing
 

@@ -1,0 +1,173 @@
+"""Check that the resistor array is a row of equal, equally pitched units in common-centroid order between dummies."""
+
+import argparse
+import sys
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kits
+from . import LayoutError, layer
+from .resistor_array import DUMMY, R1, R2, chain
+from .schmitt import INPUT, NODE_A, OUTPUT, SUBCKT
+
+
+class CentroidError(Exception):
+    pass
+
+
+@dataclass
+class Found:
+    """A unit as read back from the layout: its body and the nets of its two ends."""
+
+    body: db.Box
+    nets: list
+    name: str = ""
+    model: str = "unit"
+    role: str = ""
+
+
+def read(path, top=SUBCKT):
+    path = Path(path)
+    if not path.is_file():
+        raise CentroidError(f"layout {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CentroidError(f"{path} is not a readable layout: {str(error).splitlines()[0]}") from None
+    if not layout.has_cell(top):
+        raise CentroidError(f"{path} has no cell {top}")
+    return layout, layout.cell(top)
+
+
+def units(layout, cell, kit):
+    """The units of the layout with the nets at their ends, named from the labels of the routing metals."""
+    stack = kit["layout"]["stack"]
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    body = extractor.make_layer(layer(layout, kit, stack["resistor_body"]), "body")
+    conductors = [extractor.make_layer(layer(layout, kit, name), name) for name in stack["conductors"]]
+    vias = [extractor.make_layer(layer(layout, kit, name), name) for name in stack["vias"]]
+    ends = conductors[0] - body
+    extractor.register(ends, "ends")
+    conductors[0] = ends
+    for lower, via, upper in zip(conductors, vias, conductors[1:]):
+        extractor.connect(lower)
+        extractor.connect(via)
+        extractor.connect(lower, via)
+        extractor.connect(via, upper)
+    extractor.connect(conductors[-1])
+    for index, name in enumerate(stack["conductors"]):
+        if f"{name}_text" in kit["layout"]["layers"]:
+            text = extractor.make_text_layer(layer(layout, kit, f"{name}_text"), f"{name}_text")
+            extractor.connect(conductors[index], text)
+    extractor.extract_netlist()
+
+    found = []
+    for polygon in db.Region(cell.begin_shapes_rec(layer(layout, kit, stack["resistor_body"]))).merged().each():
+        box = polygon.bbox()
+        centre = box.center()
+        if box.height() >= box.width():
+            probes = [db.Point(centre.x, box.bottom - 1), db.Point(centre.x, box.top + 1)]
+        else:
+            probes = [db.Point(box.left - 1, centre.y), db.Point(box.right + 1, centre.y)]
+        nets = []
+        for point in probes:
+            net = extractor.probe_net(ends, point)
+            nets.append(net.expanded_name() if net is not None else f"open at {point}")
+        found.append(Found(box, nets))
+    return sorted(found, key=lambda unit: (unit.body.left, unit.body.bottom))
+
+
+def check(found, dbu=0.001, ends=(INPUT, NODE_A, OUTPUT)):
+    """Faults of the array, as sentences; an empty list passes."""
+    if not found:
+        return ["no resistor units found"]
+    faults = []
+
+    def where(unit):
+        return f"unit {found.index(unit)} at x = {unit.body.left * dbu:.3f} um"
+
+    # equal units
+    sizes = Counter((unit.body.width(), unit.body.height()) for unit in found)
+    usual = sizes.most_common(1)[0][0]
+    for unit in found:
+        size = (unit.body.width(), unit.body.height())
+        if size != usual:
+            faults.append(f"{where(unit)} is {size[0] * dbu:.3f} x {size[1] * dbu:.3f} um, the others {usual[0] * dbu:.3f} x {usual[1] * dbu:.3f} um")
+
+    # one row, one pitch
+    for unit in found[1:]:
+        if unit.body.bottom != found[0].body.bottom:
+            faults.append(f"{where(unit)} is out of the row: its bottom is at {unit.body.bottom * dbu:.3f} um, unit 0's at {found[0].body.bottom * dbu:.3f} um")
+    gaps = [second.body.left - first.body.left for first, second in zip(found, found[1:])]
+    if gaps:
+        pitch = Counter(gaps).most_common(1)[0][0]
+        for k, gap in enumerate(gaps):
+            if gap != pitch:
+                faults.append(f"units {k} and {k + 1} are {gap * dbu:.3f} um apart, the pitch is {pitch * dbu:.3f} um")
+
+    # roles from the wiring
+    for k, unit in enumerate(found):
+        unit.name = f"unit {k}"
+        if unit.nets[0] == unit.nets[1]:
+            unit.role = DUMMY
+    wired = [unit for unit in found if unit.role != DUMMY]
+    start, middle, end = ends
+    try:
+        for unit, _ in chain(wired, start, middle):
+            unit.role = R1
+        for unit, _ in chain(wired, middle, end, exclude={unit.name for unit in wired if unit.role == R1}):
+            unit.role = R2
+    except LayoutError as error:
+        faults.append(str(error))
+    for unit in found:
+        if not unit.role:
+            faults.append(f"{where(unit)} is in neither R1 nor R2 and is no shorted dummy (its ends are {unit.nets[0]} and {unit.nets[1]})")
+
+    # dummies at both ends
+    for side, unit in (("left", found[0]), ("right", found[-1])):
+        if unit.role != DUMMY:
+            faults.append(f"the {side} end of the row is {unit.role or 'an unknown unit'}, not a dummy")
+
+    # common centroid
+    first = [unit.body.center().x for unit in found if unit.role == R1]
+    second = [unit.body.center().x for unit in found if unit.role == R2]
+    if first and second and sum(first) * len(second) != sum(second) * len(first):
+        faults.append(f"the centroid of R1 is at x = {sum(first) / len(first) * dbu:.3f} um, "
+                      f"that of R2 at x = {sum(second) / len(second) * dbu:.3f} um")
+    return faults
+
+
+def check_file(path, kit, top=SUBCKT):
+    layout, cell = read(path, top)
+    return check(units(layout, cell, kit), layout.dbu)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m paver.layout.centroid", description=__doc__)
+    parser.add_argument("layout")
+    parser.add_argument("--kit", required=True, choices=kits.KNOWN)
+    parser.add_argument("--cell", default=SUBCKT)
+    options = parser.parse_args(argv)
+    try:
+        kit = kits.load(options.kit)
+        layout, cell = read(options.layout, options.cell)
+        found = units(layout, cell, kit)
+    except (kits.KitError, CentroidError, LayoutError) as error:
+        print(f"centroid: {error}", file=sys.stderr)
+        return 2
+    faults = check(found, layout.dbu)
+    for fault in faults:
+        print(f"centroid: {fault}")
+    if faults:
+        return 1
+    roles = " ".join(unit.role for unit in found)
+    print(f"centroid: {options.layout}: {len(found)} units ({roles}) pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

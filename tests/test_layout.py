@@ -1,0 +1,280 @@
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from paver import kits
+from paver.layout import LayoutError, layer, new_layout, pcells_ihp
+from paver.layout import centroid, resistor_array, schmitt
+from paver.layout.resistor_array import DUMMY, R1, R2
+from paver.layout.router import Pin, RouteError, Router
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "schmitt_ihp.spice"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load("ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def built(kit, tmp_path_factory):
+    layout, top, units = schmitt.build(kit, schmitt.parse(SCHEMATIC, kit))
+    path = tmp_path_factory.mktemp("gds") / "schmitt_ihp.gds"
+    layout.write(str(path))
+    return path, units
+
+
+def write(folder, text, name="schmitt.spice"):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def centre_of(roles, role):
+    places = [k for k, each in enumerate(roles) if each == role]
+    return sum(places) / len(places)
+
+
+# array order
+
+@pytest.mark.parametrize("r1, r2", [(1, 4), (2, 4), (1, 2), (3, 2), (2, 3), (4, 1)])
+def test_order_is_common_centroid(r1, r2):
+    roles = resistor_array.order(r1, r2)
+    assert roles[0] == roles[-1] == DUMMY
+    assert DUMMY not in roles[1:-1]
+    assert roles.count(R1) == r1 and roles.count(R2) == r2
+    assert centre_of(roles, R1) == centre_of(roles, R2)
+
+
+def test_order_of_the_reference_design():
+    assert resistor_array.order(1, 4) == [DUMMY, R2, R2, R1, R2, R2, DUMMY]
+
+
+@pytest.mark.parametrize("r1, r2", [(1, 3), (3, 1), (0, 4), (1, 0)])
+def test_order_refuses_counts_without_a_common_centroid(r1, r2):
+    with pytest.raises(LayoutError):
+        resistor_array.order(r1, r2)
+
+
+def test_built_array_is_equal_and_common_centroid(built):
+    _, units = built
+    assert [unit.role for unit in units] == [DUMMY, R2, R2, R1, R2, R2, DUMMY]
+    assert len({(unit.body.width(), unit.body.height()) for unit in units}) == 1
+    lefts = [unit.body.left for unit in units]
+    assert len({second - first for first, second in zip(lefts, lefts[1:])}) == 1
+    first = [unit.body.center().x for unit in units if unit.role == R1]
+    second = [unit.body.center().x for unit in units if unit.role == R2]
+    assert sum(first) / len(first) == sum(second) / len(second)
+    assert all(unit.nets["bottom"] == unit.nets["top"] == "vss" for unit in units if unit.role == DUMMY)
+
+
+# centroid check on the built layout
+
+def array_instances(layout):
+    cell = layout.cell("resistor_array")
+    return cell, sorted(cell.each_inst(), key=lambda instance: instance.bbox().left)
+
+
+def test_centroid_passes_the_built_layout(built, kit):
+    path, _ = built
+    assert centroid.check_file(path, kit) == []
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_centroid_flags_a_deleted_end_dummy(built, kit, end):
+    layout, top = centroid.read(built[0])
+    _, instances = array_instances(layout)
+    instances[end].delete()
+    faults = centroid.check(centroid.units(layout, top, kit), layout.dbu)
+    side = "left" if end == 0 else "right"
+    assert any(f"the {side} end of the row is R2, not a dummy" in fault for fault in faults), faults
+
+
+@pytest.mark.parametrize("slot", [1, 5])
+@pytest.mark.parametrize("change", [1.0, -1.0])
+def test_centroid_flags_a_unit_of_another_length(built, kit, slot, change):
+    layout, top = centroid.read(built[0])
+    library = pcells_ihp.load_library(kit)
+    other = layout.create_cell("rhigh", library.name(), {"w": "1u", "l": pcells_ihp.microns(13.42 + change), "b": "0"})
+    _, instances = array_instances(layout)
+    instances[slot].cell_index = other.cell_index()
+    faults = centroid.check(centroid.units(layout, top, kit), layout.dbu)
+    wanted = f"unit {slot} at x = "
+    assert any(fault.startswith(wanted) and f"1.000 x {13.42 + change:.3f} um" in fault for fault in faults), faults
+
+
+def test_centroid_flags_an_uneven_pitch(built, kit):
+    layout, top = centroid.read(built[0])
+    _, instances = array_instances(layout)
+    instances[2].transform(db.Trans(db.Vector(500, 0)))
+    faults = centroid.check(centroid.units(layout, top, kit), layout.dbu)
+    assert any("apart, the pitch is" in fault for fault in faults), faults
+
+
+def test_centroid_flags_a_unit_out_of_the_row(built, kit):
+    layout, top = centroid.read(built[0])
+    _, instances = array_instances(layout)
+    instances[4].transform(db.Trans(db.Vector(0, 1000)))
+    faults = centroid.check(centroid.units(layout, top, kit), layout.dbu)
+    assert any("unit 4 at x = " in fault and "out of the row" in fault for fault in faults), faults
+
+
+def test_centroid_flags_an_off_centre_r1():
+    def unit(x, nets):
+        return centroid.Found(db.Box(x, 0, x + 1000, 13420), nets)
+
+    row = [unit(0, ["vss", "vss"]), unit(2000, ["a", "n1"]), unit(4000, ["in", "a"]), unit(6000, ["n1", "n2"]),
+           unit(8000, ["n2", "n3"]), unit(10000, ["n3", "out"]), unit(12000, ["vss", "vss"])]
+    faults = centroid.check(row)
+    assert any(fault.startswith("the centroid of R1 is at x = 4.500 um") for fault in faults), faults
+
+
+def test_centroid_command(built, kit, tmp_path, capsys):
+    assert centroid.main([str(built[0]), "--kit", "ihp-sg13g2"]) == 0
+
+    layout, _ = centroid.read(built[0])
+    _, instances = array_instances(layout)
+    instances[-1].delete()
+    broken = tmp_path / "broken.gds"
+    layout.write(str(broken))
+    assert centroid.main([str(broken), "--kit", "ihp-sg13g2"]) == 1
+    assert "not a dummy" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("content", [None, "this is no layout\n"])
+def test_centroid_command_refuses_a_missing_or_garbled_layout(tmp_path, capsys, content):
+    path = tmp_path / "schmitt.gds"
+    if content is not None:
+        path.write_text(content)
+    assert centroid.main([str(path), "--kit", "ihp-sg13g2"]) == 2
+    assert str(path) in capsys.readouterr().err
+
+
+# router
+
+def routing_case(kit, pins):
+    layout = new_layout(kit)
+    cell = layout.create_cell("case")
+    metal = layer(layout, kit, "Metal1")
+    placed = []
+    for net, x, y in pins:
+        box = db.Box(x, y, x + 800, y + 800)
+        cell.shapes(metal).insert(box)
+        placed.append(Pin(net, box, f"{net}{len(placed)}"))
+    return layout, cell, placed
+
+
+def connected(layout, cell, kit, pins):
+    """The net of each pin in the drawn metal and vias, traced by KLayout."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    names = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+    regions = [extractor.make_layer(layer(layout, kit, name), name) for name in names]
+    for region in regions:
+        extractor.connect(region)
+    for lower, upper in zip(regions, regions[1:]):
+        extractor.connect(lower, upper)
+    extractor.extract_netlist()
+    return [extractor.probe_net(regions[0], pin.box.center()).cluster_id for pin in pins]
+
+
+def test_router_connects_what_it_routes(kit):
+    pins = [("a", 0, 0), ("a", 12000, 6000), ("a", 4000, 9000), ("b", 0, 9000), ("b", 12000, 0),
+            ("c", 6000, 3000), ("c", 6000, 7000), ("d", 9000, 4500)]
+    layout, cell, placed = routing_case(kit, pins)
+    router = Router(layout, kit, cell.bbox())
+    router.route(cell, placed)
+    nets = connected(layout, cell, kit, placed)
+    by_net = {}
+    for pin, net in zip(placed, nets):
+        by_net.setdefault(pin.net, set()).add(net)
+    assert all(len(found) == 1 for found in by_net.values()), by_net
+    assert len({found.pop() for found in by_net.values()}) == len(by_net)
+
+
+def test_router_meets_the_minimum_area(kit):
+    layout, cell, placed = routing_case(kit, [("lone", 0, 0)])
+    Router(layout, kit, cell.bbox()).route(cell, placed)
+    least = kit["layout"]["route"]["min_area"] / layout.dbu ** 2
+    for name in kit["layout"]["route"]["layers"]:
+        metal = db.Region(cell.shapes(layer(layout, kit, name))).merged()
+        assert all(polygon.area() >= least for polygon in metal.each())
+
+
+def test_router_fails_clearly_when_a_route_is_blocked(kit):
+    layout, cell, placed = routing_case(kit, [("a", 0, 0), ("a", 10000, 0), ("b", 0, 5000)])
+    ring = db.Region(db.Box(7000, -3000, 13000, 3000)) - db.Region(db.Box(9000, -1000, 12000, 2000))
+    router = Router(layout, kit, cell.bbox().enlarged(4000, 4000), blockages=[ring, ring])
+    with pytest.raises(RouteError, match=r"net a: route blocked, pin a1 at \(10\.500, 0\.500\) um can't be reached"):
+        router.route(cell, placed)
+    for name in ["Via1", "Metal2", "Via2", "Metal3"]:
+        assert cell.shapes(layer(layout, kit, name)).is_empty()
+    assert db.Region(cell.shapes(layer(layout, kit, "Metal1"))).count() == len(placed)
+
+
+def test_router_refuses_nets_that_share_device_metal(kit):
+    layout, cell, placed = routing_case(kit, [("a", 0, 0), ("b", 500, 0)])
+    with pytest.raises(RouteError, match="nets a and b share device metal"):
+        Router(layout, kit, cell.bbox()).route(cell, placed)
+
+
+# schematic
+
+def test_missing_schematic_fails_clearly(kit, tmp_path):
+    with pytest.raises(schmitt.SchematicError, match="is missing"):
+        schmitt.parse(tmp_path / "none.spice", kit)
+
+
+GOOD = SCHEMATIC.read_text() if SCHEMATIC.is_file() else ""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt schmitt", ".subckt other", "no .subckt schmitt"),
+    (".ends schmitt", "", "has no .ends"),
+    ("w=1u l=13.42u\nxr2a", "w=1u\nxr2a", "xr1 has no l="),
+    ("xn1a m a vss vss sg13_hv_nmos w=1u", "xn1a m a vss vss sg13_hv_nmos w=1q", "w=1q is not a length"),
+    ("xn1a m a vss vss sg13_hv_nmos", "xn1a m a vss sg13_hv_nmos", "xn1a has 3 nets, sg13_hv_nmos takes 4"),
+    ("xn1b m a vss vss sg13_hv_nmos w=1u l=3u", "xn1b m a vss vss sg13_hv_nmos w=1u l=3u m=2", "repeat the instance"),
+    ("xp2b out m vdd vdd sg13_hv_pmos", "xp2b out m vdd vdd sg13_lv_pmos", "no instance of"),
+    ("xp2b out m vdd vdd", "mp2b out m vdd vdd", "only x instances"),
+])
+def test_garbled_schematic_fails_clearly(kit, tmp_path, old, new, message):
+    assert old in GOOD
+    with pytest.raises(schmitt.SchematicError, match=message):
+        schmitt.parse(write(tmp_path, GOOD.replace(old, new, 1)), kit)
+
+
+def test_unequal_resistor_units_are_refused(kit, tmp_path):
+    text = GOOD.replace("xr2c r2_2 r2_3 vss rhigh w=1u l=13.42u", "xr2c r2_2 r2_3 vss rhigh w=1u l=13.5u")
+    with pytest.raises(LayoutError, match="array units differ"):
+        schmitt.build(kit, schmitt.parse(write(tmp_path, text), kit))
+
+
+def test_broken_resistor_chain_is_refused(kit, tmp_path):
+    text = GOOD.replace("xr2b r2_1 r2_2 vss", "xr2b r2_1 r2_9 vss")
+    with pytest.raises(LayoutError, match="not one series chain at net r2_9"):
+        schmitt.build(kit, schmitt.parse(write(tmp_path, text), kit))
+
+
+def test_sizes_come_from_the_schematic(kit, tmp_path):
+    text = "\n".join([
+        ".subckt schmitt in out vdd vss",
+        "xr1a in r1_1 vss rhigh w=1.5u l=16u",
+        "xr1b r1_1 a vss rhigh w=1.5u l=16u",
+        *[f"xr2{k} {a} {b} vss rhigh w=1.5u l=16u" for k, (a, b) in enumerate([("a", "n1"), ("n1", "n2"), ("n2", "n3"), ("n3", "out")])],
+        *[f"xn1{k} m a vss vss sg13_hv_nmos w=1.2u l=3u" for k in range(3)],
+        *[f"xp1{k} m a vdd vdd sg13_hv_pmos w=2u l=3u" for k in range(6)],
+        "xn2a out m vss vss sg13_hv_nmos w=2.5u l=0.45u",
+        "xp2a out m vdd vdd sg13_hv_pmos w=6u l=0.4u",
+        ".ends schmitt",
+    ])
+    layout, top, units = schmitt.build(kit, schmitt.parse(write(tmp_path, text), kit))
+    assert [unit.role for unit in units] == [DUMMY, R2, R2, R1, R1, R2, R2, DUMMY]
+    assert {(unit.body.width(), unit.body.height()) for unit in units} == {(1500, 16000)}
+    path = tmp_path / "variant.gds"
+    layout.write(str(path))
+    assert centroid.check_file(path, kit) == []
+    names = [layout.cell(instance.cell_index).name for instance in top.each_inst()]
+    assert sum(name.startswith("sg13_hv_nmos_w1.2_l3") for name in names) == 3
+    assert sum(name.startswith("sg13_hv_pmos_w2_l3") for name in names) == 6
