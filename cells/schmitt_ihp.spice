@@ -9,17 +9,17 @@ xr2c r2_2 r2_3 vss rhigh w=1u l=13.42u
 xr2d r2_3 out vss rhigh w=1u l=13.42u
 
 * inv1
-xn1a m a vss vss sg13_hv_nmos w=1u l=3u
-xn1b m a vss vss sg13_hv_nmos w=1u l=3u
-xp1a m a vdd vdd sg13_hv_pmos w=1.5u l=3u
-xp1b m a vdd vdd sg13_hv_pmos w=1.5u l=3u
-xp1c m a vdd vdd sg13_hv_pmos w=1.5u l=3u
-xp1d m a vdd vdd sg13_hv_pmos w=1.5u l=3u
-xp1e m a vdd vdd sg13_hv_pmos w=1.5u l=3u
+xn1a m a vss vss sg13_hv_nmos w=1u l=3.5u
+xn1b m a vss vss sg13_hv_nmos w=1u l=3.5u
+xp1a m a vdd vdd sg13_hv_pmos w=1.5u l=3.5u
+xp1b m a vdd vdd sg13_hv_pmos w=1.5u l=3.5u
+xp1c m a vdd vdd sg13_hv_pmos w=1.5u l=3.5u
+xp1d m a vdd vdd sg13_hv_pmos w=1.5u l=3.5u
+xp1e m a vdd vdd sg13_hv_pmos w=1.5u l=3.5u
 
 * inv2
-xn2a out m vss vss sg13_hv_nmos w=2u l=0.45u
-xn2b out m vss vss sg13_hv_nmos w=2u l=0.45u
-xp2a out m vdd vdd sg13_hv_pmos w=5u l=0.4u
-xp2b out m vdd vdd sg13_hv_pmos w=5u l=0.4u
+xn2a out m vss vss sg13_hv_nmos w=3u l=0.45u
+xn2b out m vss vss sg13_hv_nmos w=3u l=0.45u
+xp2a out m vdd vdd sg13_hv_pmos w=7.5u l=0.4u
+xp2b out m vdd vdd sg13_hv_pmos w=7.5u l=0.4u
 .ends schmitt

@@ -1,0 +1,34 @@
+PYTHON ?= $(shell test -x build/venv/bin/python && echo build/venv/bin/python || echo python3)
+JOBS ?= $(shell nproc)
+KITS = ihp
+export PYTHONPATH := $(CURDIR)/src
+
+.PHONY: all layout signoff check test pending clean
+
+all: layout signoff
+
+layout: build/gds/schmitt_ihp.gds
+
+build/gds/schmitt_ihp.gds: cells/schmitt_ihp.spice $(wildcard src/paver/layout/*.py) src/paver/kits/ihp-sg13g2.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m paver.layout.schmitt --kit ihp-sg13g2 --schematic $< --out $@
+
+signoff: layout
+	signoff run signoff/schmitt_ihp.toml -j $(JOBS)
+
+test:
+	$(PYTHON) -m pytest -q
+
+# pending is printed whether or not a step failed
+check: layout
+	@status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	signoff run signoff/schmitt_ihp.toml -j $(JOBS) || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build/gds build/signoff build/extracted

@@ -1,0 +1,85 @@
+"""Plain ngspice runs with a kit's models, one folder and one thread a run."""
+
+import dataclasses
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from . import kits
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|could not find a valid modelname|^too (few|many) parameters", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+at=.*)?$", re.M)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    process: str
+    temp: float
+    vdd: float
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise SpiceError(f"unknown process corner {self.process!r}; the corners are {', '.join(PROCESSES)}")
+
+    def __str__(self):
+        return f"{self.process}, {self.temp:g} C, {self.vdd:g} V"
+
+
+def header(kit, corner, seed=None):
+    """Model, temperature and supply cards. A seed draws one mismatch sample."""
+    models = kit["models"]
+    res = models["res"][corner.process]
+    sections = models["mismatch_libs" if seed is not None else "libs"]
+    lines = [f".lib {kit['root'] / path} {section.format(process=corner.process, res=res)}" for path, section in sections]
+    options = models.get("options", "")
+    lines += [f".option seed={seed or 1} {options}".rstrip(), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def start_file(kit):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit['root'] / path}" for path in kit["models"].get("osdi", [])]
+    lines += kit["models"].get("init", [])
+    return "\n".join(lines) + "\n"
+
+
+def run(kit, corner, body, folder, seed=None, minutes=10):
+    """Runs a deck body (no title, models or .end) in its own folder and returns its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(start_file(kit))
+    deck = folder / "run.sp"
+    deck.write_text(f"* paver run at {corner}\n{header(kit, corner, seed)}{body}\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran over {minutes} minutes in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    found = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if found or done.returncode:
+        raise SpiceError(f"ngspice failed at {corner} in {folder}: {'; '.join(found[:3]) or f'exit code {done.returncode}'}")
+    return log
+
+
+def values(log):
+    """{name: value} of the 'name = number' lines that print and meas write; a failed measure raises."""
+    failed = re.findall(r"^\s*(?:\.?meas\w*\s+\w+\s+(\w+).*failed!|(\w+)\s*=\s*failed)", log, re.M | re.I)
+    if failed:
+        raise SpiceError(f"measure {', '.join(a or b for a, b in failed)} found nothing")
+    found = {}
+    for name, number in VALUE.findall(log) + MEASURE.findall(log):
+        found[name.lower()] = float(number)
+    if any(math.isnan(value) for value in found.values()):
+        raise SpiceError("a figure is not a number")
+    return found
