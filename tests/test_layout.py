@@ -60,7 +60,8 @@ def test_order_refuses_counts_without_a_common_centroid(r1, r2):
 
 def test_built_array_is_equal_and_common_centroid(built):
     _, units = built
-    assert [unit.role for unit in units] == [DUMMY, R2, R2, R1, R2, R2, DUMMY]
+    roles = [unit.role for unit in units]
+    assert roles == resistor_array.order(roles.count(R1), roles.count(R2))
     assert len({(unit.body.width(), unit.body.height()) for unit in units}) == 1
     lefts = [unit.body.left for unit in units]
     assert len({second - first for first, second in zip(lefts, lefts[1:])}) == 1
@@ -68,6 +69,23 @@ def test_built_array_is_equal_and_common_centroid(built):
     second = [unit.body.center().x for unit in units if unit.role == R2]
     assert sum(first) / len(first) == sum(second) / len(second)
     assert all(unit.nets["bottom"] == unit.nets["top"] == "vss" for unit in units if unit.role == DUMMY)
+
+
+# primitives
+
+@pytest.mark.parametrize("w", [0.295, 0.105])
+def test_thin_fingers_off_the_10nm_grid_are_refused(kit, w):
+    cells = pcells_ihp.Primitives(kit, new_layout(kit))
+    with pytest.raises(LayoutError, match="multiple of 10 nm"):
+        cells.transistor("sg13_hv_nmos", w, 0.45, "top")
+
+
+@pytest.mark.parametrize("w", [0.29, 0.3, 0.305])
+def test_fingers_on_the_grid_or_wide_enough_are_drawn(kit, w):
+    cells = pcells_ihp.Primitives(kit, new_layout(kit))
+    device = cells.transistor("sg13_hv_nmos", w, 0.45, "top")
+    contacts = db.Region(device.cell.begin_shapes_rec(layer(cells.layout, kit, "Cont")))
+    assert contacts.count() >= 3
 
 
 # centroid check on the built layout
@@ -95,14 +113,16 @@ def test_centroid_flags_a_deleted_end_dummy(built, kit, end):
 @pytest.mark.parametrize("slot", [1, 5])
 @pytest.mark.parametrize("change", [1.0, -1.0])
 def test_centroid_flags_a_unit_of_another_length(built, kit, slot, change):
-    layout, top = centroid.read(built[0])
+    path, units = built
+    width, length = units[0].body.width() / 1000, units[0].body.height() / 1000
+    layout, top = centroid.read(path)
     library = pcells_ihp.load_library(kit)
-    other = layout.create_cell("rhigh", library.name(), {"w": "1u", "l": pcells_ihp.microns(13.42 + change), "b": "0"})
+    other = layout.create_cell("rhigh", library.name(), {"w": pcells_ihp.microns(width), "l": pcells_ihp.microns(length + change), "b": "0"})
     _, instances = array_instances(layout)
     instances[slot].cell_index = other.cell_index()
     faults = centroid.check(centroid.units(layout, top, kit), layout.dbu)
     wanted = f"unit {slot} at x = "
-    assert any(fault.startswith(wanted) and f"1.000 x {13.42 + change:.3f} um" in fault for fault in faults), faults
+    assert any(fault.startswith(wanted) and f"{width:.3f} x {length + change:.3f} um" in fault for fault in faults), faults
 
 
 def test_centroid_flags_an_uneven_pitch(built, kit):
@@ -226,7 +246,30 @@ def test_missing_schematic_fails_clearly(kit, tmp_path):
         schmitt.parse(tmp_path / "none.spice", kit)
 
 
-GOOD = SCHEMATIC.read_text() if SCHEMATIC.is_file() else ""
+GOOD = """* schmitt trigger, reference case
+.subckt schmitt in out vdd vss
+xr1 in a vss rhigh w=1u l=13.42u
+xr2a a r2_1 vss rhigh w=1u l=13.42u
+xr2b r2_1 r2_2 vss rhigh w=1u l=13.42u
+xr2c r2_2 r2_3 vss rhigh w=1u l=13.42u
+xr2d r2_3 out vss rhigh w=1u l=13.42u
+xn1a m a vss vss sg13_hv_nmos w=1u l=3u
+xn1b m a vss vss sg13_hv_nmos w=1u l=3u
+xp1a m a vdd vdd sg13_hv_pmos w=1.5u l=3u
+xp1b m a vdd vdd sg13_hv_pmos w=1.5u l=3u
+xn2a out m vss vss sg13_hv_nmos w=2u l=0.45u
+xp2a out m vdd vdd sg13_hv_pmos w=5u
++ l=0.4u
+xp2b out m vdd vdd sg13_hv_pmos w=5u l=0.4u
+.ends schmitt
+"""
+
+
+def test_reference_case_parses(kit, tmp_path):
+    circuit = schmitt.parse(write(tmp_path, GOOD), kit)
+    assert circuit.ports == ["in", "out", "vdd", "vss"]
+    assert len(circuit.elements) == 12
+    assert (circuit.elements[-2].w, circuit.elements[-2].l) == (5.0, 0.4)
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -25,7 +25,6 @@ class Found:
     body: db.Box
     nets: list
     name: str = ""
-    model: str = "unit"
     role: str = ""
 
 

@@ -87,7 +87,8 @@ class Primitives:
             raise LayoutError(f"{name} w={w} l={l}: expected one gate and two contact strips, found {len(gates)} and {len(metal)}")
         head = self.gate_head(wrapper, gates[0], active, gate_side)
 
-        result = Device(wrapper, "nfet" if "nmos" in name else "pfet", wrapper.bbox(),
+        kind = "nfet" if model == self.kit["devices"]["nfet"] else "pfet"
+        result = Device(wrapper, kind, wrapper.bbox(),
                         {"d": [metal[0]], "g": [head], "s": [metal[1]]})
         self.cache[key] = result
         return result
