@@ -1,7 +1,9 @@
 """DC hysteresis study: .dc sweeps up from 0 V and down from VDD, coarse then fine, one cell a sweep."""
 
 import argparse
+import concurrent.futures
 import dataclasses
+import statistics
 from pathlib import Path
 
 from . import kits, spice
@@ -66,16 +68,34 @@ def deck(cell, kit, corner):
 
 def dc_trips(kit, cell, corner, folder, seed=None):
     """The fine .dc trip points of one cell at one condition."""
+    if not Path(cell).is_file():
+        raise StudyError(f"cell netlist {cell} is missing")
     log = spice.run(kit, corner, deck(cell, kit, corner), folder, seed)
-    found = spice.values(log)
-    for name in ("vh", "vl", "first_up", "first_down", "coarse_vh", "coarse_vl"):
+    return trips(spice.values(log), corner.vdd)
+
+
+def trips(found, vdd):
+    """The fine trip points, once each fine sweep is shown to start on its own rail."""
+    for name in ("vh", "vl", "first_up", "first_down"):
         if name not in found:
-            raise StudyError(f"{name} is missing from the run in {folder}")
+            raise StudyError(f"{name} is missing from the run")
     if abs(found["first_up"]) > RAIL:
         raise StudyError(f"the upward fine sweep starts with out at {found['first_up']:.3f} V, not at its low rail")
-    if abs(found["first_down"] - corner.vdd) > RAIL:
+    if abs(found["first_down"] - vdd) > RAIL:
         raise StudyError(f"the downward fine sweep starts with out at {found['first_down']:.3f} V, not at its high rail")
     return Trips(found["vh"], found["vl"])
+
+
+def spread(kit, cell, corner, samples, folder, workers=1):
+    """Mean and sigma of VH, VL and width over mismatch samples with the seeds 1 to samples."""
+    folder = Path(folder)
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(lambda seed: dc_trips(kit, cell, corner, folder / f"sample_{seed}", seed), range(1, samples + 1)))
+    table = {}
+    for name in ("vh", "vl", "width"):
+        column = [getattr(trip, name) for trip in found]
+        table[name] = (statistics.fmean(column), statistics.stdev(column), min(column), max(column))
+    return table
 
 
 def main(argv=None):
@@ -86,10 +106,16 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vdd", type=float, default=3.3)
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--samples", type=int, help="mismatch samples with seeds 1 to N")
+    parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--folder", default="build/study/run")
     args = parser.parse_args(argv)
     kit = kits.load(args.kit)
     corner = spice.Corner(args.corner, args.temp, args.vdd)
+    if args.samples:
+        for name, (mean, sigma, least, greatest) in spread(kit, args.cell, corner, args.samples, args.folder, args.workers).items():
+            print(f"{name}: mean {mean:.4f} V, sigma {sigma * 1000:.2f} mV, {least:.4f} to {greatest:.4f} V over {args.samples} samples")
+        return
     trips = dc_trips(kit, args.cell, corner, args.folder, args.seed)
     print(f"vh = {trips.vh:.6f}\nvl = {trips.vl:.6f}\nwidth = {trips.width:.6f}")
 

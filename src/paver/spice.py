@@ -11,8 +11,7 @@ from . import kits
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|could not find a valid modelname|^too (few|many) parameters", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
-MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+at=.*)?$", re.M)
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+at=.*)?$", re.M)
 
 
 class SpiceError(Exception):
@@ -78,8 +77,12 @@ def values(log):
     if failed:
         raise SpiceError(f"measure {', '.join(a or b for a, b in failed)} found nothing")
     found = {}
-    for name, number in VALUE.findall(log) + MEASURE.findall(log):
-        found[name.lower()] = float(number)
-    if any(math.isnan(value) for value in found.values()):
-        raise SpiceError("a figure is not a number")
+    for name, text in PRINTED.findall(log):
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"{name} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{name} = {text} is not a finite number")
+        found[name.lower()] = value
     return found

@@ -1,0 +1,58 @@
+import csv
+import subprocess
+
+import pytest
+
+from paver import hysteresis, kits, spice
+
+ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
+
+
+def ramp_trips(config, corner, temp, vdd, folder):
+    """The hyst bench's ramp trip points on the schematic, as signoff runs them."""
+    command = ["signoff", "sim", config, "hyst", "--schematic", "--corner", corner, "--samples", "0",
+               "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--out", str(folder)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    rows = {row["row"]: float(row["value"]) for row in csv.DictReader(open(folder / "spec" / "values.csv"))}
+    return rows["vh"], rows["vl"]
+
+
+def test_ramp_agrees_with_dc_ihp(tmp_path):
+    vh, vl = ramp_trips("signoff/schmitt_ihp.toml", "tt", 27, 3.3, tmp_path / "signoff")
+    kit = kits.load("ihp-sg13g2")
+    dc = hysteresis.dc_trips(kit, ROOT / "cells/schmitt_ihp.spice", spice.Corner("tt", 27, 3.3), tmp_path / "dc")
+    assert abs(vh - dc.vh) <= 0.002, (vh, dc.vh)
+    assert abs(vl - dc.vl) <= 0.002, (vl, dc.vl)
+    assert dc.width > 0.7
+
+
+def found(**changes):
+    values = {"vh": 2.04, "vl": 1.24, "first_up": 0.0, "first_down": 3.3}
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("first_up", 0.099, True), ("first_up", 0.101, False), ("first_up", -0.101, False),
+    ("first_down", 3.201, True), ("first_down", 3.199, False), ("first_down", 3.401, False),
+])
+def test_sweep_starts_on_its_rail(name, value, passes):
+    if passes:
+        assert hysteresis.trips(found(**{name: value}), 3.3).vh == 2.04
+    else:
+        with pytest.raises(hysteresis.StudyError, match="rail"):
+            hysteresis.trips(found(**{name: value}), 3.3)
+
+
+def test_missing_figure_fails():
+    values = found()
+    del values["vl"]
+    with pytest.raises(hysteresis.StudyError, match="vl is missing"):
+        hysteresis.trips(values, 3.3)
+
+
+def test_missing_cell_fails(tmp_path):
+    kit = kits.load("ihp-sg13g2")
+    with pytest.raises(hysteresis.StudyError, match="missing"):
+        hysteresis.dc_trips(kit, tmp_path / "none.spice", spice.Corner("tt", 27, 3.3), tmp_path / "run")
