@@ -321,3 +321,19 @@ def test_sizes_come_from_the_schematic(kit, tmp_path):
     names = [layout.cell(instance.cell_index).name for instance in top.each_inst()]
     assert sum(name.startswith("sg13_hv_nmos_w1.2_l3") for name in names) == 3
     assert sum(name.startswith("sg13_hv_pmos_w2_l3") for name in names) == 6
+
+
+# floorplan
+
+def test_units_stack_up_to_the_row_limit_and_no_further():
+    class Unit:
+        outline = db.Box(0, 0, 3000, 2000)
+
+    row = [schmitt.Element(f"x{k}", "nfet", [], 1.0, 1.0) for k in range(3)]
+    built = {element.name: Unit for element in row}
+    offsets, width, height = schmitt.columns(row, built, 2 * 2000 + 500, 500)
+    assert [(dx, dy) for _, dx, dy in offsets] == [(0, 0), (0, 2500), (3500, 0)]
+    assert (width, height) == (6500, 4500)
+    offsets, width, height = schmitt.columns(row, built, 2 * 2000 + 499, 500)
+    assert [(dx, dy) for _, dx, dy in offsets] == [(0, 0), (3500, 0), (7000, 0)]
+    assert (width, height) == (10000, 2000)

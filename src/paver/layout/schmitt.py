@@ -114,6 +114,60 @@ def stages(transistors):
     return list(groups.values())
 
 
+def columns(row, built, limit, gap):
+    """A row's units stacked in columns no taller than limit: offsets of each unit, the width and the height."""
+    offsets, column, level, width, height = [], 0, 0, 0, 0
+    for element in row:
+        outline = built[element.name].outline
+        if level > 0 and level + outline.height() > limit:
+            column, level, width = column + width + gap, 0, 0
+        offsets.append((element, column, level))
+        level += outline.height() + gap
+        width = max(width, outline.width())
+        height = max(height, level - gap)
+    return offsets, column + width, height
+
+
+def stack(groups, built, limits, space):
+    """Transistor places (element, kind, x, y) with the nfet row at y = 0, and the block they fill."""
+    parts, x, heights = [], 0, {"n": 0, "p": 0}
+    for p_row, n_row in groups:
+        width = 0
+        for kind, row in (("p", p_row), ("n", n_row)):
+            offsets, row_width, row_height = columns(row, built, limits[kind], space["device_space"])
+            parts.append((kind, x, offsets))
+            width = max(width, row_width)
+            heights[kind] = max(heights[kind], row_height)
+        x += width + space["device_space"]
+    base = {"n": 0, "p": heights["n"] + space["row_space"]}
+    placed = [(element, kind, left + dx, base[kind] + dy) for kind, left, offsets in parts for element, dx, dy in offsets]
+    return placed, db.Box(0, 0, x - space["device_space"], base["p"] + heights["p"])
+
+
+def floorplan(groups, built, space, taps, array, reach):
+    """The transistor places, their block and whether the array goes beside it, for the smallest cell.
+
+    Each row may grow from its tallest unit up to the array's height, but never beyond reach from its tap.
+    """
+    tallest = {kind: max(built[element.name].outline.height() for group in groups for element in group[index])
+               for index, kind in enumerate("pn")}
+    step = space["plan_step"]
+    best = None
+    for limit_p in range(tallest["p"], max(tallest["p"], min(array.height(), reach)) + 1, step):
+        for limit_n in range(tallest["n"], max(tallest["n"], min(array.height(), reach)) + 1, step):
+            placed, block = stack(groups, built, {"p": limit_p, "n": limit_n}, space)
+            height = block.height() + taps
+            for beside in (True, False):
+                if beside:
+                    size = (block.width() + space["block_space"] + array.width(), max(height, array.height()))
+                else:
+                    size = (max(block.width(), array.width()), height + space["block_space"] + array.height())
+                key = (size[0] * size[1], size[0] + size[1])
+                if best is None or key < best[0]:
+                    best = (key, placed, block, beside)
+    return best[1:]
+
+
 def build(kit, circuit):
     """The drawn layout of circuit and the router that wired it."""
     devices = kit["devices"]
@@ -152,45 +206,38 @@ def build(kit, circuit):
                 pins.append(Pin(net, shift * box, f"{prefix}.{terminal}"))
         return shift * device.outline
 
-    # transistor rows, one column per stage
-    groups = [(group, [element for element in group if element in pfets], [element for element in group if element in nfets])
+    # transistors and the floorplan
+    groups = [([element for element in group if element in pfets], [element for element in group if element in nfets])
               for group in stages(nfets + pfets)]
     built = {}
     for element in nfets + pfets:
         side = "top" if element in nfets else "bottom"
         built[element.name] = kit_cells.transistor(element.model, element.w, element.l, side)
+    unit = kit_cells.resistor(devices["resistor"], w, l)
+    array = db.Box(0, 0, len(slots) * unit.outline.width() + (len(slots) - 1) * space["array_space"], unit.outline.height())
+    scratch = primitives(kit, new_layout(kit))
+    taps = sum(scratch.tap(kind, 1.0).outline.height() for kind in ("substrate", "well")) + 2 * space["tap_space"]
+    reach = to_dbu(layout, kit["layout"]["rules"]["latchup_distance"]) - space["tap_space"]
+    placed, block, beside = floorplan(groups, built, space, taps, array, reach)
 
-    row_n = 0
-    row_p = row_n + max(built[element.name].outline.height() for element in nfets) + space["row_space"]
     outlines = {"n": [], "p": []}
-    x = 0
-    for _, p_row, n_row in groups:
-        right = x
-        for kind, row, y in (("p", p_row, row_p), ("n", n_row, row_n)):
-            column = x
-            for element in row:
-                device = built[element.name]
-                box = put(device, column, y, element.name, dict(zip("dgs", element.nets[:3])))
-                outlines[kind].append(box)
-                column = box.right + space["device_space"]
-            right = max(right, column - space["device_space"])
-        x = right + space["device_space"]
-    block = db.Box()
-    for box in outlines["n"] + outlines["p"]:
-        block += box
+    for element, kind, x, y in placed:
+        outlines[kind].append(put(built[element.name], x, y, element.name, dict(zip("dgs", element.nets[:3]))))
 
     # taps along the rows
-    span = (block.right - block.left) * layout.dbu
-    substrate_tap = kit_cells.tap("substrate", round(span, 3))
-    well_tap = kit_cells.tap("well", round(span, 3))
-    bottom = row_n - space["tap_space"] - substrate_tap.outline.height()
+    span = round(block.width() * layout.dbu, 3)
+    substrate_tap = kit_cells.tap("substrate", span)
+    well_tap = kit_cells.tap("well", span)
+    bottom = block.bottom - space["tap_space"] - substrate_tap.outline.height()
     put(substrate_tap, block.left, bottom, "substrate_tap", {"tap": substrate})
-    top_p = max(box.top for box in outlines["p"])
-    well_box = put(well_tap, block.left, top_p + space["tap_space"], "well_tap", {"tap": well})
+    well_box = put(well_tap, block.left, block.top + space["tap_space"], "well_tap", {"tap": well})
     kit_cells.wells(top, outlines["p"] + [well_box], outlines["n"] + outlines["p"])
 
-    # resistor array beside the transistors
-    corner = db.Point(block.right + space["block_space"], bottom)
+    # resistor array beside or below the transistors
+    if beside:
+        corner = db.Point(block.right + space["block_space"], bottom)
+    else:
+        corner = db.Point(block.left, bottom - space["block_space"] - array.height())
     array_cell, units = resistor_array.draw(layout, kit_cells, devices["resistor"], w, l, slots, corner, place["array_space"])
     top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans(db.Vector(corner))))
     for unit in units:
