@@ -169,7 +169,7 @@ def floorplan(groups, built, space, taps, array, reach):
 
 
 def build(kit, circuit):
-    """The drawn layout of circuit and the router that wired it."""
+    """The layout of circuit, its top cell and the placed resistor units."""
     devices = kit["devices"]
     nfets = [element for element in circuit.elements if element.model == devices["nfet"]]
     pfets = [element for element in circuit.elements if element.model == devices["pfet"]]
