@@ -43,8 +43,8 @@ class Router:
         self.pad = to_dbu(layout, route["pad"])
         self.via = to_dbu(layout, route["via"])
         self.access_space = to_dbu(layout, route["access_space"])
-        self.space = route["space"]
-        self.min_area = route["min_area"]
+        self.space = to_dbu(layout, route["space"])
+        self.lone_pad_small = (self.pad * layout.dbu) ** 2 < route["min_area"]
         self.access_layer = layer(layout, kit, route["access_layer"])
         self.layers = [layer(layout, kit, name) for name in route["layers"]]
         self.vias = [layer(layout, kit, name) for name in route["vias"]]
@@ -62,7 +62,7 @@ class Router:
 
     def block(self, k, region):
         """Keep routing layer k clear of region, with room for a pad and the metal space."""
-        reach = self.pad // 2 + to_dbu(self.layout, self.space)
+        reach = self.pad // 2 + self.space
         for polygon in region.sized(reach - 1).merged().each():
             box = polygon.bbox()
             for i in range(-(-box.left // self.pitch), box.right // self.pitch + 1):
@@ -227,11 +227,11 @@ class Router:
 
     def fill(self, net, owner):
         """Lengthen a lone via landing to a free neighbour, so that the metal around it meets the minimum area."""
-        touched = {(node, other) for a, b in net.edges for node, other in ((a, b), (b, a)) if a[0] == b[0]}
-        for node in sorted(net.nodes):
-            if any(first == node for first, _ in touched):
-                continue
-            for after, step in sorted(self.neighbours(node), key=lambda item: item[1]):
+        if not self.lone_pad_small:
+            return
+        joined = {node for a, b in net.edges if a[0] == b[0] for node in (a, b)}
+        for node in sorted(net.nodes - joined):
+            for after, _ in sorted(self.neighbours(node), key=lambda item: item[1]):
                 if after[0] != node[0] or after in owner:
                     continue
                 owner[after] = net.name
