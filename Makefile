@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 KITS = ihp
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout signoff check test pending clean
+.PHONY: all layout signoff study check test pending clean
 
 all: layout signoff
 
@@ -15,6 +15,11 @@ build/gds/schmitt_ihp.gds: cells/schmitt_ihp.spice $(wildcard src/paver/layout/*
 
 signoff: layout
 	signoff run signoff/schmitt_ihp.toml -j $(JOBS)
+
+study:
+	$(PYTHON) -m paver.hysteresis --kit ihp-sg13g2 --cell cells/schmitt_ihp.spice --report signoff/schmitt_ihp.limits.toml \
+		--samples 40 --workers $(JOBS) --folder build/study/ihp > doc/study_ihp.md.new
+	mv doc/study_ihp.md.new doc/study_ihp.md
 
 test:
 	$(PYTHON) -m pytest -q

@@ -56,3 +56,40 @@ def test_missing_cell_fails(tmp_path):
     kit = kits.load("ihp-sg13g2")
     with pytest.raises(hysteresis.StudyError, match="missing"):
         hysteresis.dc_trips(kit, tmp_path / "none.spice", spice.Corner("tt", 27, 3.3), tmp_path / "run")
+
+
+BOUNDS = {"vh": (1.75, 2.4), "vl": (0.9, 1.55), "width": (0.7, 0.95)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_pick_the_smallest_in_either_order(order):
+    first = spice.Corner("fs", -40, 3.135)
+    second = spice.Corner("sf", 125, 3.465)
+    table = dict(list({first: hysteresis.Trips(1.80, 1.03), second: hysteresis.Trips(2.30, 1.52)}.items())[::order])
+    found = hysteresis.margins(table, BOUNDS)
+    assert found["vh", "min"] == (pytest.approx(0.05), first)
+    assert found["vh", "max"] == (pytest.approx(0.10), second)
+    assert found["vl", "max"] == (pytest.approx(0.03), second)
+    assert found["width", "min"] == (pytest.approx(0.07), first)
+
+
+@pytest.mark.parametrize("vh, margin", [(2.401, -0.001), (2.399, 0.001), (1.749, -0.001), (1.751, 0.001)])
+def test_margin_just_past_and_inside_vh_limits(vh, margin):
+    found = hysteresis.margins({spice.Corner("tt", 27, 3.3): hysteresis.Trips(vh, vh - 0.8)}, BOUNDS)
+    side = "max" if vh > 2 else "min"
+    assert found["vh", side][0] == pytest.approx(margin)
+
+
+def test_locked_limits_read():
+    assert hysteresis.limits(ROOT / "signoff/schmitt_ihp.limits.toml") == BOUNDS
+
+
+def test_limits_missing_or_garbled(tmp_path):
+    with pytest.raises(hysteresis.StudyError, match="can't be read"):
+        hysteresis.limits(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[[spec]]\nname = \"vh\"\nmin = \n")
+    with pytest.raises(hysteresis.StudyError, match="can't be read"):
+        hysteresis.limits(tmp_path / "bad.toml")
+    (tmp_path / "short.toml").write_text("[[spec]]\nname = \"vh\"\nmin = 1.75\n")
+    with pytest.raises(hysteresis.StudyError, match="lack a row"):
+        hysteresis.limits(tmp_path / "short.toml")

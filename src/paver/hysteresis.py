@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import statistics
+import tomllib
 from pathlib import Path
 
 from . import kits, spice
@@ -12,6 +13,8 @@ COARSE = 0.005
 FINE = 0.001
 GUARD = 0.020
 RAIL = 0.1
+TEMPS = (-40, 27, 125)
+SUPPLIES = (3.135, 3.3, 3.465)
 
 DECK = """\
 .include {cell}
@@ -98,6 +101,68 @@ def spread(kit, cell, corner, samples, folder, workers=1):
     return table
 
 
+def limits(path):
+    """{row: (min, max)} of the vh, vl and width rows of a limits file."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"limits {path} can't be read: {error}") from None
+    found = {row["name"]: (row.get("min"), row.get("max")) for row in rows if row.get("name") in ("vh", "vl", "width")}
+    if len(found) != 3:
+        raise StudyError(f"limits {path} lack a row of vh, vl and width")
+    return found
+
+
+def margins(table, bounds):
+    """The smallest margin to each limit and where it is: {(row, 'min' or 'max'): (margin, condition)}."""
+    found = {}
+    for condition, trip in table.items():
+        for row, (low, high) in bounds.items():
+            value = getattr(trip, row)
+            for side, margin in (("min", None if low is None else value - low), ("max", None if high is None else high - value)):
+                if margin is not None and ((row, side) not in found or margin < found[row, side][0]):
+                    found[row, side] = (margin, condition)
+    return found
+
+
+def conditions(kit, cell, folder, workers=1):
+    """The fine trip points at every corner, temperature and supply of the specification."""
+    every = [spice.Corner(process, temp, vdd) for process in spice.PROCESSES for temp in TEMPS for vdd in SUPPLIES]
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        found = pool.map(lambda corner: dc_trips(kit, cell, corner, Path(folder) / f"{corner.process}_{corner.temp:g}_{corner.vdd:g}"), every)
+        return dict(zip(every, found))
+
+
+BINDING = {"vh min": ("fs", -40, 3.135), "vl max": ("sf", 125, 3.465), "width min": ("ff", 125, 3.135)}
+
+
+def report(kit, cell, limits_path, samples, folder, workers=1):
+    """The study as a markdown page: trip points at every condition, margins and mismatch spreads."""
+    folder = Path(folder)
+    table = conditions(kit, cell, folder / "conditions", workers)
+    lines = [f"# Hysteresis study, {kit['name']}", "",
+             f"Written by `make study` from {cell}. Each trip point is a plain ngspice .dc sweep of one cell, 5 mV coarse and then "
+             "1 mV fine, upward from where only the low state exists and downward from where only the high state exists.", "",
+             "| Corner | Temp (C) | VDD (V) | VH (V) | VL (V) | Width (V) |", "|---|---|---|---|---|---|"]
+    lines += [f"| {corner.process} | {corner.temp:g} | {corner.vdd:g} | {trip.vh:.4f} | {trip.vl:.4f} | {trip.width:.4f} |"
+              for corner, trip in table.items()]
+    lines += ["", "## Margins", "", "| Limit | Smallest margin (mV) | Where |", "|---|---|---|"]
+    bounds = limits(limits_path)
+    for (row, side), (margin, corner) in margins(table, bounds).items():
+        limit = bounds[row][0 if side == "min" else 1]
+        lines.append(f"| {row} {'at least' if side == 'min' else 'at most'} {limit:g} V | {margin * 1000:.1f} | {corner} |")
+    lines += ["", "## Mismatch", "",
+              f"{samples} samples with the kit's mismatch models and seeds 1 to {samples}, at the typical condition and where each "
+              "limit binds.", "",
+              "| Where | VH mean (V) | VH sigma (mV) | VL mean (V) | VL sigma (mV) | Width mean (V) | Width sigma (mV) |",
+              "|---|---|---|---|---|---|---|"]
+    for where in [("tt", 27, 3.3), *BINDING.values()]:
+        corner = spice.Corner(*where)
+        found = spread(kit, cell, corner, samples, folder / f"mismatch_{corner.process}_{corner.temp:g}_{corner.vdd:g}", workers)
+        lines.append(f"| {corner} | " + " | ".join(f"{found[name][0]:.4f} | {found[name][1] * 1000:.2f}" for name in ("vh", "vl", "width")) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m paver.hysteresis", description=__doc__)
     parser.add_argument("--kit", required=True)
@@ -108,9 +173,13 @@ def main(argv=None):
     parser.add_argument("--seed", type=int)
     parser.add_argument("--samples", type=int, help="mismatch samples with seeds 1 to N")
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--report", help="limits file: write the whole study as markdown")
     parser.add_argument("--folder", default="build/study/run")
     args = parser.parse_args(argv)
     kit = kits.load(args.kit)
+    if args.report:
+        print(report(kit, args.cell, args.report, args.samples or 40, args.folder, args.workers), end="")
+        return
     corner = spice.Corner(args.corner, args.temp, args.vdd)
     if args.samples:
         for name, (mean, sigma, least, greatest) in spread(kit, args.cell, corner, args.samples, args.folder, args.workers).items():

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and each finding below was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Under signoff's sky130 environment (``ngbehavior=hsa``) a .dc sweep recomputes every point from scratch and loses its branch, so trip points and the shifts and delays that rest on them come out wrong.
+     - serious
+     - Every sign-off deck (benches/hyst.sp, benches/tran.sp) takes its DC trip points from a quasi-static ramp pair in the same run. The .dc sweeps stay in the study (paver.hysteresis).
+     - IHP: tests/test_hysteresis.py::test_ramp_agrees_with_dc_ihp holds the signoff ramp to the plain .dc sweep within 2 mV at tt, 27 C, 3.3 V. SKY130: not covered yet, the SKY130 cell is built in the SKY130 issue.
+   * - DR2
+     - Minimum-width res_xhigh_po units give a 3-sigma VH of 63 to 66 mV from ratio mismatch alone, over the 60 mV limit.
+     - serious
+     - The spread is budgeted as the root sum of squares of the Vinv and ratio terms. On IHP the rhigh units are 2 um by 28.12 um (see R2-1 for why wider than 1 um).
+     - IHP: signoff row vh_spread (40 samples at tt, -40, 27 and 125 C). SKY130: not covered yet.
+   * - DR3
+     - Signing off in both ``make`` and ``make check`` and counting too few runs put CI near 58 minutes on 2 cores before installs.
+     - serious
+     - .ci/run builds the inputs of sign-off without signing off and then runs ``make check``, which runs ``signoff run`` once per kit. Bistable is in the hyst deck and delay in the tran deck, so each run loads the models once. Every stage prints its wall time.
+     - Each CI run's stage times. SKY130 joins the budget in the SKY130 issue.
+   * - DR4
+     - signoff runs LVS with Magic and netgen only, while the specification asks for the kit's KLayout LVS deck on SG13G2.
+     - normal
+     - ``make lvs-klayout`` with the kit's deck, called by pytest, with the two LVS layout faults as command faults.
+     - Not covered yet. The kit's deck keeps the shorted dummies as a resistor and takes the taps as devices with their own nets, so it needs a schematic view with those. The row paver:check:klayout_lvs_ihp stays on signoff/pending.
+   * - DR5
+     - A fine sweep that starts inside the window lands on either branch, and two cells in one sweep read the same trip.
+     - serious
+     - paver.hysteresis holds one cell a sweep, starts the upward fine sweep 20 mV below the coarse VL and the downward one 20 mV above the coarse VH, and fails unless out is within 0.1 V of its rail at the first point.
+     - tests/test_hysteresis.py::test_sweep_starts_on_its_rail, at 0.099 and 0.101 V from each rail.
+   * - DR6
+     - ``ngbehavior=hsa`` also changes the sky130 device models: nf above 1 is read per finger, and an nf = 1 nfet draws about 2% more than in plain mode.
+     - serious
+     - Every plain sky130 run sets ``.option wnflag=1`` and a test compares each device type under both environments.
+     - Not covered yet, the SKY130 issue.
+   * - DR7
+     - A single INV1 nfet cannot be narrowed far enough for the narrowed-nfet fault without leaving the model's range.
+     - normal
+     - INV1 is built from parallel unit devices, each a repeated instance without m=. On IHP the nfet is 2 units of 1 um and the pfet 5 units of 1.5 um.
+     - The unit form is in cells/schmitt_ihp.spice. The fault itself comes with the sizing tool (row paver:fault:inv1_nfet_narrowed).
+   * - DR8
+     - A single ramp up and back still shows a width when its falling half is made rising, so the same-direction fault can pass.
+     - normal
+     - The ramp is two copies of the cell in one transient, one ramped up from 0 V and one down from VDD, each from its own operating point.
+     - benches/hyst.sp. The fault is not planted yet (row paver:fault:same_direction_sweeps).
+   * - DR9
+     - VH centred at 2.075 V puts VL at 1.5515 V at fs, 125 C, 3.465 V, over its limit.
+     - serious
+     - The sizing maximises the smallest margin to the four VH and VL limits. On IHP the limits bind at fs, -40 C, 3.135 V (VH low) and sf, 125 C, 3.465 V (VL high), with 133 mV and 146 mV of margin in the study.
+     - IHP: signoff rows vh and vl at 45 conditions, and doc/study_ihp.md. The sizing tool takes it over later.
+   * - DR10
+     - INV1's channel length, not INV2, sets the delay (5.0 to 13.3 ns for L = 4 to 8 um on sky130).
+     - normal
+     - Node A, INV1 and INV2 are budgeted together at 7 ns. On IHP INV1's length is 3.5 um, which leaves the width margin at 40 mV (doc/study_ihp.md) and keeps the delay inside the budget.
+     - IHP: signoff rows delay_rise and delay_fall at 45 conditions. The sign-off run of this issue gave 6.57 ns rising at ss, -40 C, 3.135 V.
+   * - DR11
+     - Nodesets on the outputs alone, and gmin or source stepping, let both copies of the bistable pair settle in one state.
+     - serious
+     - Each copy has nodesets on a, m and out at its state's values, the operating point runs with gminsteps=0, srcsteps=0 and itl1=1000, and the deck sets gap_v to zero unless each output is within 0.3 V of its rail.
+     - IHP: signoff row bistable at 45 conditions. Samples are not held to the row, because signoff judges bistable at the nominal conditions only.
+   * - DR12
+     - signoff's statistic "3sigma" holds the mean plus and minus 3 sigma, so a 60 mV maximum on it compared about 2.1 V with 0.060 V.
+     - normal
+     - The locked row holds the sigma of VH to 20 mV.
+     - The locked limits, compared by signoff's lock check.
+   * - DR13
+     - With trapezoidal integration, and in one sample with gear alone, the kit's res_xhigh_po ran away in a ramp.
+     - serious
+     - Transient decks integrate with gear at reltol = 1e-4 and print an error when a, m or out leaves the rails by more than 0.5 V.
+     - IHP: every signoff run, 45 conditions and 240 samples. SKY130: not covered yet.
+   * - R2-1
+     - Mismatch is sampled only at tt, so a corner margin can be smaller than the figure's own 3-sigma spread. On IHP with 1 um rhigh units the width at ff, 125 C, 3.135 V had a 40 mV margin and a 35 mV 3-sigma spread (sigma 11.8 mV in 40 samples of ``python -m paver.hysteresis --samples 40`` on the schematic of commit f9531f5).
+     - serious
+     - The rhigh units were widened to 2 um, which brought the width sigma there to 5.6 mV (doc/study_ihp.md). signoff/schmitt_ihp.toml adds three rows of the project's own that hold mean less or plus 3 sigma of 40 samples to the limit where each binds: VH at fs, -40 C, 3.135 V, VL at sf, 125 C, 3.465 V and the width at ff, 125 C, 3.135 V.
+     - IHP: signoff rows vh_low_3sigma, vl_high_3sigma and width_low_3sigma, and the mismatch table of doc/study_ihp.md.
+   * - R2-2
+     - A folded-cascode preamplifier that just meets 5 MHz into 10 pF has a gain of about 30 dB into the trigger's 100 kOhm input, and its output resistance adds to R1.
+     - serious
+     - The amp bench is to load the op-amp with 100 kOhm beside the 10 pF, and the joined blocks' trip points are to be checked.
+     - Not built yet. The rule is on signoff/pending under the op-amp rows.
+   * - R2-3
+     - A Verilog-A view with thresholds and delay only draws no input current, so it hides the effect of a source resistance.
+     - normal
+     - The view is to hold R1 and R2 and be compared with the transistor netlist at 0 and 10 kOhm of source resistance, and the datasheet is to state the input current and the largest source resistance.
+     - Not built yet. The rule is on signoff/pending under paver:views:veriloga.
+   * - R2-4
+     - Swing rows without a method can pass on a clipped output that no longer amplifies.
+     - normal
+     - The output levels are to be the ends of the range where the closed-loop output follows the input within a stated error, at 3.135 V.
+     - Not built yet. The rule is on signoff/pending under the op-amp rows.

@@ -1,0 +1,54 @@
+# paver
+
+paver sizes, draws and characterises a resistor-feedback Schmitt trigger for 3.3 V mixed-signal blocks on IHP SG13G2 and SKY130. The trigger is two inverters in series. R1 (one unit) runs from the input to node `a`, INV1 drives node `m`, INV2 drives the non-inverting output, and R2 (four units in series) feeds the output back to `a`. The ideal thresholds are VH = Vinv (1 + R1/R2) and VL = VH - VDD R1/R2. The layout is written with klayout.db, and every figure of the specification is proved with ngspice on the extracted netlist over tt, ss, ff, sf and fs, -40 to 125 C and 3.3 V +/-5%.
+
+| Port | Direction | Function |
+|---|---|---|
+| in | input | signal input |
+| out | output | non-inverting output, rail to rail |
+| vdd | supply | 3.3 V |
+| vss | supply | ground and substrate |
+
+## Requirements
+
+- Python 3.11 with numpy, scipy, pandas, klayout and pytest
+- ngspice 45, KLayout 0.30, Magic 8.3 and netgen
+- the process kits under `$PDK_ROOT` (ihp-sg13g2, sky130A)
+- the installed `signoff` command, which runs DRC, LVS, extraction and every specification row on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+## Use
+
+On a fresh machine, from the repository's root:
+
+    make          # layouts, then sign-off of each kit
+    make check    # pytest, then signoff run for each kit, then signoff/pending
+
+`.ci/run` installs the Debian and Python packages that these need (Python packages go into a virtual environment under build/), builds the layouts, and runs `make check` with an empty HOME. It prints the wall time of each stage.
+
+Other targets:
+
+| Target | Result |
+|---|---|
+| `make layout` | build/gds/schmitt_ihp.gds |
+| `make signoff` | `signoff run signoff/schmitt_ihp.toml` |
+| `make study` | doc/study_ihp.md, the .dc study at every condition and the mismatch spread at the binding conditions |
+| `make test` | pytest alone |
+| `make pending` | prints signoff/pending |
+
+Everything under build/ is generated and never committed.
+
+## Status
+
+The IHP SG13G2 cell is drawn, and signoff runs DRC, LVS, extraction and every row on it. The SKY130 cell, the device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
+
+The IHP sizes in cells/schmitt_ihp.spice are a first cut, chosen from plain ngspice .dc sweeps and transients of candidate sizings before the sizing tool exists. The sweeps that confirm the chosen sizes are in doc/study_ihp.md, written by `make study`.
+
+| Device | Size |
+|---|---|
+| R1, R2 units | rhigh, w 2 um, l 28.12 um, 20.0 kOhm at tt |
+| INV1 nfet | 2 units of 1 um / 3.5 um |
+| INV1 pfet | 5 units of 1.5 um / 3.5 um |
+| INV2 nfet | 2 units of 3 um / 0.45 um |
+| INV2 pfet | 2 units of 7.5 um / 0.4 um |
+
+The resistor units are 2 um wide, rather than the 1 um minimum of the plan. With 1 um units, 40 mismatch samples at ff, 125 C and 3.135 V (`python -m paver.hysteresis --samples 40` on the schematic of commit f9531f5) gave a width sigma of 11.8 mV. That is a 3-sigma spread of 35 mV against a corner margin of 40 mV. The 2 um units give 5.6 mV in doc/study_ihp.md.
