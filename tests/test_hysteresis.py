@@ -93,3 +93,20 @@ def test_limits_missing_or_garbled(tmp_path):
     (tmp_path / "short.toml").write_text("[[spec]]\nname = \"vh\"\nmin = 1.75\n")
     with pytest.raises(hysteresis.StudyError, match="lack a row"):
         hysteresis.limits(tmp_path / "short.toml")
+
+
+def test_study_samples_match_signoff_samples_ihp(tmp_path):
+    command = ["signoff", "sim", "signoff/schmitt_ihp.toml", "hyst", "--schematic", "--corner", "tt", "--samples", "3",
+               "--at", "temp=27", "--at", "vdd=3.3", "--out", str(tmp_path / "signoff"), "-j", "2"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    kit = kits.load("ihp-sg13g2")
+    corner = spice.Corner("tt", 27, 3.3)
+    ramp, dc = [], []
+    for seed in (1, 2, 3):
+        log = (tmp_path / "signoff/spec/hyst" / f"tt_temp_27.0_vdd_3.3_sample_{seed}" / "run.log").read_text()
+        ramp.append(spice.values(log)["vh"])
+        dc.append(hysteresis.dc_trips(kit, ROOT / "cells/schmitt_ihp.spice", corner, tmp_path / f"dc_{seed}", seed).vh)
+    assert max(dc) - min(dc) > 0.001, dc
+    for signed_off, studied in zip(ramp, dc):
+        assert abs(signed_off - studied) <= 0.002, (ramp, dc)
