@@ -36,7 +36,7 @@ The plan was reviewed before design work began, and each finding below was shown
      - A fine sweep that starts inside the window lands on either branch, and two cells in one sweep read the same trip.
      - serious
      - paver.hysteresis holds one cell a sweep, starts the upward fine sweep 20 mV below the coarse VL and the downward one 20 mV above the coarse VH, and fails unless out is within 0.1 V of its rail at the first point.
-     - tests/test_hysteresis.py::test_sweep_starts_on_its_rail, at 0.099 and 0.101 V from each rail.
+     - tests/test_hysteresis.py::test_sweep_starts_on_its_rail, at 0.099 and 0.101 V from each rail, and the fault same_direction_study.
    * - DR6
      - ``ngbehavior=hsa`` also changes the sky130 device models: nf above 1 is read per finger, and an nf = 1 nfet draws about 2% more than in plain mode.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work began, and each finding below was shown
      - A single ramp up and back still shows a width when its falling half is made rising, so the same-direction fault can pass.
      - normal
      - The ramp is two copies of the cell in one transient, one ramped up from 0 V and one down from VDD, each from its own operating point.
-     - benches/hyst.sp. The fault is not planted yet (row paver:fault:same_direction_sweeps).
+     - IHP: the faults same_direction_ramps and same_direction_study (tests/faults/same_direction_sweeps.patch) make the downward ramp and the study's downward sweeps run upward, and must fail the width row and the study's agreement test. SKY130: not covered yet.
    * - DR9
      - VH centred at 2.075 V puts VL at 1.5515 V at fs, 125 C, 3.465 V, over its limit.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work began, and each finding below was shown
      - Nodesets on the outputs alone, and gmin or source stepping, let both copies of the bistable pair settle in one state.
      - serious
      - Each copy has nodesets on a, m and out at its state's values, the operating point runs with gminsteps=0, srcsteps=0 and itl1=1000, and the deck sets gap_v to zero unless each output is within 0.3 V of its rail.
-     - IHP: signoff row bistable at 45 conditions. Samples are not held to the row, because signoff judges bistable at the nominal conditions only.
+     - IHP: signoff row bistable at 45 conditions, and tests/test_benches.py with stand-in outputs 0.29 and 0.31 V from each rail. Samples are not held to the row, because signoff judges bistable at the nominal conditions only.
    * - DR12
      - signoff's statistic "3sigma" holds the mean plus and minus 3 sigma, so a 60 mV maximum on it compared about 2.1 V with 0.060 V.
      - normal
@@ -76,7 +76,7 @@ The plan was reviewed before design work began, and each finding below was shown
      - With trapezoidal integration, and in one sample with gear alone, the kit's res_xhigh_po ran away in a ramp.
      - serious
      - Transient decks integrate with gear at reltol = 1e-4 and print an error when a, m or out leaves the rails by more than 0.5 V.
-     - IHP: every signoff run, 45 conditions and 240 samples. SKY130: not covered yet.
+     - IHP: every signoff run, 45 conditions and 240 samples. tests/test_benches.py runs both decks on a stand-in cell with node a 0.49 and 0.51 V past a rail. SKY130: not covered yet.
    * - R2-1
      - Mismatch is sampled only at tt, so a corner margin can be smaller than the figure's own 3-sigma spread. On IHP with 1 um rhigh units the width at ff, 125 C, 3.135 V had a 40 mV margin and a 35 mV 3-sigma spread (sigma 11.8 mV in 40 samples of ``python -m paver.hysteresis --samples 40`` on the schematic of commit f9531f5).
      - serious

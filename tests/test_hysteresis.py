@@ -19,9 +19,9 @@ def ramp_trips(config, corner, temp, vdd, folder):
 
 
 def test_ramp_agrees_with_dc_ihp(tmp_path):
-    vh, vl = ramp_trips("signoff/schmitt_ihp.toml", "tt", 27, 3.3, tmp_path / "signoff")
     kit = kits.load("ihp-sg13g2")
     dc = hysteresis.dc_trips(kit, ROOT / "cells/schmitt_ihp.spice", spice.Corner("tt", 27, 3.3), tmp_path / "dc")
+    vh, vl = ramp_trips("signoff/schmitt_ihp.toml", "tt", 27, 3.3, tmp_path / "signoff")
     assert abs(vh - dc.vh) <= 0.002, (vh, dc.vh)
     assert abs(vl - dc.vl) <= 0.002, (vl, dc.vl)
     assert dc.width > 0.7

@@ -1,0 +1,54 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from paver import kits, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests/cases/standin_schmitt.spice"
+
+
+def bench(name, params, folder):
+    """Runs a sign-off deck on the stand-in cell at tt, 27 C, 3.3 V."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    body = f".include {STANDIN}\n.param {params}\n{text}"
+    return spice.values(spice.run(kits.load("ihp-sg13g2"), spice.Corner("tt", 27, 3.3), body, folder))
+
+
+def test_hyst_reads_the_ideal_thresholds(tmp_path):
+    found = bench("hyst", "low=0", tmp_path)
+    assert found["vh"] == pytest.approx(1.65 * (1 + 20 / 80), abs=0.002)
+    assert found["vl"] == pytest.approx(1.65 * (1 + 20 / 80) - 3.3 * 20 / 80, abs=0.002)
+    assert found["width"] == pytest.approx(found["vh"] - found["vl"])
+    assert found["gap_v"] == pytest.approx(3.3, abs=0.01)
+
+
+@pytest.mark.parametrize("params, gap", [("low=0.29", 3.01), ("low=0.31", 0), ("drop=0.29", 3.01), ("drop=0.31", 0)])
+def test_bistable_outputs_within_0v3_of_their_rails(tmp_path, params, gap):
+    assert bench("hyst", params, tmp_path)["gap_v"] == pytest.approx(gap, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["hyst", "tran"])
+@pytest.mark.parametrize("lift, fails", [(0.49, False), (0.51, True), (-0.51, True)])
+def test_a_node_past_the_rails_fails_the_run(tmp_path, name, lift, fails):
+    if fails:
+        with pytest.raises(spice.SpiceError, match="leaves the rails"):
+            bench(name, f"lift={lift}", tmp_path)
+    else:
+        assert "vh" in bench(name, f"lift={lift}", tmp_path)
+
+
+def test_tran_delay_is_the_time_constant_of_m(tmp_path):
+    found = bench("tran", "tau=1n", tmp_path)
+    assert found["rise_ns"] == pytest.approx(math.log(2), abs=0.05)
+    assert found["fall_ns"] == pytest.approx(math.log(2), abs=0.05)
+    assert found["vh_shift_mv"] < 2 and found["vl_shift_mv"] < 2
+
+
+def test_tran_shift_of_a_slow_cell(tmp_path):
+    # out crosses tau ln 2 after the trip, by when the triangle (66 mV/us) and the ramp (3.3 mV/us) have moved on
+    found = bench("tran", "tau=1u", tmp_path)
+    lag = math.log(2) * (66 - 3.3)
+    assert found["vh_shift_mv"] == pytest.approx(lag, abs=2)
+    assert found["vl_shift_mv"] == pytest.approx(lag, abs=2)

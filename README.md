@@ -39,7 +39,7 @@ Everything under build/ is generated and never committed.
 
 ## Status
 
-The IHP SG13G2 cell is drawn, and signoff runs DRC, LVS, extraction and every row on it. The SKY130 cell, the device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
+The IHP SG13G2 cell is drawn, and signoff runs DRC, LVS, extraction and every row on it. Eight planted faults (tests/faults) are run by signoff on every IHP sign-off, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), and an end dummy deleted (the centroid check). The SKY130 cell, the device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
 
 The IHP sizes in cells/schmitt_ihp.spice are a first cut, chosen from plain ngspice .dc sweeps and transients of candidate sizings before the sizing tool exists. The sweeps that confirm the chosen sizes are in doc/study_ihp.md, written by `make study`.
 
