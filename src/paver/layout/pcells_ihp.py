@@ -1,6 +1,7 @@
 """IHP SG13G2 primitives from the kit's own PCell library, with gate contacts added to the transistors."""
 
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -21,10 +22,17 @@ def load_library(kit):
             raise LayoutError(f"kit {kit['name']}: PCell folder {path} is missing")
         if path not in sys.path:
             sys.path.append(path)
+    # The library writes preprocessed modules under fixed names in the temporary folder and deletes them,
+    # so two builds at once (signoff's fault copies) collide; each import gets a folder of its own.
+    shared, private = tempfile.tempdir, tempfile.TemporaryDirectory(prefix="paver-pcells-")
+    tempfile.tempdir = private.name
     try:
         __import__(kit["layout"]["pcell_module"])
     except ImportError as error:
         raise LayoutError(f"kit {kit['name']}: the PCell library can't be loaded: {error}") from None
+    finally:
+        tempfile.tempdir = shared
+        private.cleanup()
     library = db.Library.library_by_name(name)
     if library is None:
         raise LayoutError(f"kit {kit['name']}: loading {kit['layout']['pcell_module']} registered no library {name}")
