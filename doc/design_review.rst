@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and each finding below was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13.
+The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13.
 
 .. list-table::
    :header-rows: 1

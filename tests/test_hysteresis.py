@@ -1,19 +1,25 @@
 import csv
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from paver import hysteresis, kits, spice
 
-ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def signoff_hyst(config, corner, temp, vdd, samples, folder):
+    """signoff's own run of the hyst bench on the schematic at one condition."""
+    command = ["signoff", "sim", config, "hyst", "--schematic", "--corner", corner, "--samples", str(samples),
+               "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--out", str(folder), "-j", "2"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
 
 
 def ramp_trips(config, corner, temp, vdd, folder):
     """The hyst bench's ramp trip points on the schematic, as signoff runs them."""
-    command = ["signoff", "sim", config, "hyst", "--schematic", "--corner", corner, "--samples", "0",
-               "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--out", str(folder)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    signoff_hyst(config, corner, temp, vdd, 0, folder)
     rows = {row["row"]: float(row["value"]) for row in csv.DictReader(open(folder / "spec" / "values.csv"))}
     return rows["vh"], rows["vl"]
 
@@ -96,10 +102,7 @@ def test_limits_missing_or_garbled(tmp_path):
 
 
 def test_study_samples_match_signoff_samples_ihp(tmp_path):
-    command = ["signoff", "sim", "signoff/schmitt_ihp.toml", "hyst", "--schematic", "--corner", "tt", "--samples", "3",
-               "--at", "temp=27", "--at", "vdd=3.3", "--out", str(tmp_path / "signoff"), "-j", "2"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    signoff_hyst("signoff/schmitt_ihp.toml", "tt", 27, 3.3, 3, tmp_path / "signoff")
     kit = kits.load("ihp-sg13g2")
     corner = spice.Corner("tt", 27, 3.3)
     ramp, dc = [], []

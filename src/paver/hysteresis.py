@@ -18,7 +18,6 @@ SUPPLIES = (3.135, 3.3, 3.465)
 
 DECK = """\
 .include {cell}
-{options}
 vsupply vdd 0 {{vdd}}
 vin in 0 0
 xdut in out vdd 0 schmitt
@@ -65,8 +64,7 @@ class StudyError(Exception):
 
 
 def deck(cell, kit, corner):
-    return DECK.format(cell=Path(cell).resolve(), options=kit["models"].get("plain_options", ""), vdd=corner.vdd,
-                       half=corner.vdd / 2, coarse=COARSE, fine=FINE, guard=GUARD)
+    return DECK.format(cell=Path(cell).resolve(), vdd=corner.vdd, half=corner.vdd / 2, coarse=COARSE, fine=FINE, guard=GUARD)
 
 
 def dc_trips(kit, cell, corner, folder, seed=None):
