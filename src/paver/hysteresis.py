@@ -63,7 +63,7 @@ class StudyError(Exception):
     pass
 
 
-def deck(cell, kit, corner):
+def deck(cell, corner):
     return DECK.format(cell=Path(cell).resolve(), vdd=corner.vdd, half=corner.vdd / 2, coarse=COARSE, fine=FINE, guard=GUARD)
 
 
@@ -71,7 +71,7 @@ def dc_trips(kit, cell, corner, folder, seed=None):
     """The fine .dc trip points of one cell at one condition."""
     if not Path(cell).is_file():
         raise StudyError(f"cell netlist {cell} is missing")
-    log = spice.run(kit, corner, deck(cell, kit, corner), folder, seed)
+    log = spice.run(kit, corner, deck(cell, corner), folder, seed)
     return trips(spice.values(log), corner.vdd)
 
 
