@@ -25,6 +25,8 @@ On a fresh machine, from the repository's root:
 
 `.ci/run` installs the Debian and Python packages that these need (Python packages go into a virtual environment under build/), builds the layouts, and runs `make check` with an empty HOME. It prints the wall time of each stage.
 
+On a clean clone held to two cores of an 8-core machine (`taskset -c 0,1`), the run of 2026-12-25 at commit 6ce6195 took 504 s: 10 s of installs and layout, 10 s of pytest, 335 s for the specification rows of schmitt_ihp and 146 s for its planted faults. SKY130 is not in the budget yet.
+
 Other targets:
 
 | Target | Result |
