@@ -131,13 +131,12 @@ def conditions(kit, cell, folder, workers=1):
         return dict(zip(every, found))
 
 
-BINDING = {"vh min": ("fs", -40, 3.135), "vl max": ("sf", 125, 3.465), "width min": ("ff", 125, 3.135)}
-
-
 def report(kit, cell, limits_path, samples, folder, workers=1):
     """The study as a markdown page: trip points at every condition, margins and mismatch spreads."""
     folder = Path(folder)
+    bounds = limits(limits_path)
     table = conditions(kit, cell, folder / "conditions", workers)
+    smallest = margins(table, bounds)
     lines = [f"# Hysteresis study, {kit['name']}", "",
              f"Written by `make study` from {cell}. Each trip point is a plain ngspice .dc sweep of one cell, 5 mV coarse and then "
              "1 mV fine, upward from where only the low state exists and downward from where only the high state exists.", "",
@@ -145,8 +144,7 @@ def report(kit, cell, limits_path, samples, folder, workers=1):
     lines += [f"| {corner.process} | {corner.temp:g} | {corner.vdd:g} | {trip.vh:.4f} | {trip.vl:.4f} | {trip.width:.4f} |"
               for corner, trip in table.items()]
     lines += ["", "## Margins", "", "| Limit | Smallest margin (mV) | Where |", "|---|---|---|"]
-    bounds = limits(limits_path)
-    for (row, side), (margin, corner) in margins(table, bounds).items():
+    for (row, side), (margin, corner) in smallest.items():
         limit = bounds[row][0 if side == "min" else 1]
         lines.append(f"| {row} {'at least' if side == 'min' else 'at most'} {limit:g} V | {margin * 1000:.1f} | {corner} |")
     lines += ["", "## Mismatch", "",
@@ -154,8 +152,8 @@ def report(kit, cell, limits_path, samples, folder, workers=1):
               "limit binds.", "",
               "| Where | VH mean (V) | VH sigma (mV) | VL mean (V) | VL sigma (mV) | Width mean (V) | Width sigma (mV) |",
               "|---|---|---|---|---|---|---|"]
-    for where in [("tt", 27, 3.3), *BINDING.values()]:
-        corner = spice.Corner(*where)
+    binding = [smallest[key][1] for key in (("vh", "min"), ("vl", "max"), ("width", "min"))]
+    for corner in [spice.Corner("tt", 27, 3.3), *binding]:
         found = spread(kit, cell, corner, samples, folder / f"mismatch_{corner.process}_{corner.temp:g}_{corner.vdd:g}", workers)
         lines.append(f"| {corner} | " + " | ".join(f"{found[name][0]:.4f} | {found[name][1] * 1000:.2f}" for name in ("vh", "vl", "width")) + " |")
     return "\n".join(lines) + "\n"
