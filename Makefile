@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 KITS = ihp
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout signoff study check test pending clean
+.PHONY: all layout centroid signoff study check test test-agreement pending clean
 
 all: layout signoff
 
@@ -12,6 +12,9 @@ layout: build/gds/schmitt_ihp.gds
 build/gds/schmitt_ihp.gds: cells/schmitt_ihp.spice $(wildcard src/paver/layout/*.py) src/paver/kits/ihp-sg13g2.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m paver.layout.schmitt --kit ihp-sg13g2 --schematic $< --out $@
+
+centroid: layout
+	$(PYTHON) -m paver.layout.centroid build/gds/schmitt_ihp.gds --kit ihp-sg13g2
 
 signoff: layout
 	signoff run signoff/schmitt_ihp.toml -j $(JOBS)
@@ -23,6 +26,10 @@ study:
 
 test:
 	$(PYTHON) -m pytest -q
+
+# the study's .dc trip points against signoff's ramp
+test-agreement:
+	$(PYTHON) -m pytest -q -x tests/test_hysteresis.py -k ramp_agrees_with_dc
 
 # pending is printed whether or not a step failed
 check: layout

@@ -1,6 +1,8 @@
 * hyst: ramp trip points and the bistable pair
 
-.option method=gear reltol=1e-4 gminsteps=0 srcsteps=0 itl1=1000
+* ngspice gives up on a time point after itl4 newton iterations (at least 100) and retries shorter steps
+* from the unconverged iterate, which failed down to 4e-19 s at one switching event with R and C extracted
+.option method=gear reltol=1e-4 gminsteps=0 srcsteps=0 itl1=1000 itl4=1000
 
 vsupply vdd 0 {vdd}
 

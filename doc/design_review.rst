@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13.
+The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B5).
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The findings below come from the design review of the plan, held before design w
    * - DR2
      - Minimum-width res_xhigh_po units give a 3-sigma VH of 63 to 66 mV from ratio mismatch alone, over the 60 mV limit.
      - serious
-     - The spread is budgeted as the root sum of squares of the Vinv and ratio terms. On IHP the rhigh units are 2 um by 28.12 um (see R2-1 for why wider than 1 um).
+     - On IHP the rhigh units are 2 um by 28.12 um, wider than the 1 um of the plan (see R2-1). The root-sum-of-squares budget of the Vinv and ratio terms is not built yet. It belongs to the sizing tool (row paver:sizing:schmitt on signoff/pending), and the units were chosen from mismatch runs instead.
      - IHP: signoff row vh_spread (40 samples at tt, -40, 27 and 125 C). SKY130: not covered yet.
    * - DR3
      - Signing off in both ``make`` and ``make check`` and counting too few runs put CI near 58 minutes on 2 cores before installs.
@@ -55,18 +55,18 @@ The findings below come from the design review of the plan, held before design w
    * - DR9
      - VH centred at 2.075 V puts VL at 1.5515 V at fs, 125 C, 3.465 V, over its limit.
      - serious
-     - The sizing maximises the smallest margin to the four VH and VL limits. On IHP the limits bind at fs, -40 C, 3.135 V (VH low) and sf, 125 C, 3.465 V (VL high), with 133 mV and 146 mV of margin in the study.
-     - IHP: signoff rows vh and vl at 45 conditions, and doc/study_ihp.md. The sizing tool takes it over later.
+     - Not done yet. The sizing that maximises the smallest margin to the four VH and VL limits belongs to the sizing tool (row paver:sizing:schmitt). The first-cut IHP sizes are not centred in this sense: the limits bind at fs, -40 C, 3.135 V (VH low, 132.5 mV of margin) and sf, 125 C, 3.465 V (VL high, 145.5 mV) in doc/study_ihp.md.
+     - IHP: signoff rows vh and vl at 45 conditions hold the limits themselves. The centring is covered by nothing yet.
    * - DR10
      - INV1's channel length, not INV2, sets the delay (5.0 to 13.3 ns for L = 4 to 8 um on sky130).
      - normal
      - Node A, INV1 and INV2 are budgeted together at 7 ns. On IHP INV1's length is 3.5 um, which leaves the width margin at 40 mV (doc/study_ihp.md) and keeps the delay inside the budget.
-     - IHP: signoff rows delay_rise and delay_fall at 45 conditions. The sign-off run of this issue gave 6.57 ns rising at ss, -40 C, 3.135 V.
+     - IHP: signoff rows delay_rise and delay_fall at 45 conditions. ``signoff run signoff/schmitt_ihp.toml`` at commit 9937b58, with C extraction, gave 6.573 ns rising at ss, -40 C, 3.135 V, and the run with R and C on the tree of commit COMMIT gave 6.548 ns there.
    * - DR11
      - Nodesets on the outputs alone, and gmin or source stepping, let both copies of the bistable pair settle in one state.
      - serious
      - Each copy has nodesets on a, m and out at its state's values, the operating point runs with gminsteps=0, srcsteps=0 and itl1=1000, and the deck sets gap_v to zero unless each output is within 0.3 V of its rail.
-     - IHP: signoff row bistable at 45 conditions, and tests/test_benches.py with stand-in outputs 0.29 and 0.31 V from each rail. Samples are not held to the row, because signoff judges bistable at the nominal conditions only.
+     - IHP: signoff row bistable at 45 conditions, the project's own row bistable_samples in each of 40 mismatch samples at tt, -40, 27 and 125 C and 3.3 V, and tests/test_benches.py with stand-in outputs 0.29 and 0.31 V from each rail.
    * - DR12
      - signoff's statistic "3sigma" holds the mean plus and minus 3 sigma, so a 60 mV maximum on it compared about 2.1 V with 0.060 V.
      - normal
@@ -97,3 +97,28 @@ The findings below come from the design review of the plan, held before design w
      - normal
      - The output levels are to be the ends of the range where the closed-loop output follows the input within a stated error, at 3.135 V.
      - Not built yet. The rule is on signoff/pending under the op-amp rows.
+   * - B1
+     - signoff extracted capacitance only (the default ``parasitics = "c"``), while the specification asks for R and C. With ``"rc"`` at commit 9937b58 the hyst run at tt, 27 C, 3.3 V, sample 20 stopped with "Timestep too small" at the falling trip of the downward ramp (t = 623.717 us), so vh_spread, the three own 3-sigma rows and bistable_samples had no value.
+     - serious
+     - ``parasitics = "rc"`` in signoff/schmitt_ihp.toml. ngspice gives up on a time point after itl4 Newton iterations. Runs of that sample with itl4 at 5, 99 and the default of 10 were identical, so ngspice applies at least 100. It then retries with a step cut by 8 from the last unconverged iterate, not from the last accepted point, and in that sample every retry failed down to 3.75e-19 s. A transient restarted from the last accepted point, with every node of the downward copy set by .ic, switched normally at VL = 1.2416 V, so the circuit has a solution there. Both transient decks now set ``itl4=1000``. The sample passed with itl4 at 101, 150, 300, 500 and 1000. Over 40 samples at tt, 27 C, 3.3 V the option cut the rejected time points from 1366 to 429.
+     - IHP: every run of ``signoff run signoff/schmitt_ihp.toml`` with R and C (45 conditions of each deck and 120 samples). 900 samples of the hyst deck (300 at each of -40, 27 and 125 C, tt, 3.3 V) with R and C, through ``signoff sim``: before the option 899 of 900 runs gave a value (sample 20 at 27 C stopped), and with it on the tree of commit COMMIT all 900 did. The worst figure of every row with C and with R and C is tabled in the README, section Extraction.
+   * - B2
+     - The generator drew a layout without a word for an INV1 nfet of w = 0.1 um, under the kit description's w_min of 0.30 um, and the kit's PCells draw broken devices for some sizes.
+     - serious
+     - paver.layout.schmitt.check_sizes refuses, before anything is drawn, every w and l under the minimum, over the maximum or off the grid of the kit description's [limits], which holds the PCell library's limits for the nfet, the pfet and the resistor. The message names the instance, the value and the limit, and no file is written.
+     - tests/test_layout.py: a case just past each of the twelve limits and one at each (0.299 um fails and 0.300 um passes), an off-grid size, a kit description without a limit, and the command on w = 0.1 um writing no file.
+   * - B3
+     - The centroid check took any unit with both ends on one net as a dummy. With both dummies tied to out it passed, and LVS passed too, because it drops shorted dummies. The layout test compared the drawn order with resistor_array.order, the function that drew it.
+     - normal
+     - The check holds each dummy to vss and names a shorted unit on any other net. The layout test holds the drawn order to the order written out in the test.
+     - The fault dummies_tied_to_out (tests/faults/dummies_tied_to_out.patch) must fail ``make centroid``, and tests/test_layout.py holds dummies on out, on vdd and on vss at either end.
+   * - B4
+     - The three own 3-sigma rows of signoff/schmitt_ihp.toml name their binding conditions as written constants that nothing checked, so after a resize they would keep passing at conditions that no longer bind.
+     - normal
+     - paver.hysteresis.binding reads the margins table of the study, and a test holds each own 3-sigma row to the condition where its limit binds there.
+     - tests/test_hysteresis.py::test_own_3sigma_rows_sit_where_each_limit_binds, and the parser's cases of a missing, garbled or empty table.
+   * - B5
+     - This table stated the root-sum-of-squares budget (DR2) and the centred sizing (DR9) as taken, said that samples are not held to the bistable row (DR11) while bistable_samples holds them, and named no run for the delay of DR10. The README said that every figure is proved over the supply range, while the prediction rows are not measured and the VH spread runs at 3.3 V.
+     - normal
+     - DR2 and DR9 say what is done and what waits for the sizing tool, DR11 names bistable_samples, DR10 names the commit of each run, and the README says which rows run where and that the prediction rows are not measured.
+     - Read against signoff/schmitt_ihp.toml and signoff/pending in this change.

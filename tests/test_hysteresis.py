@@ -1,5 +1,6 @@
 import csv
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -90,13 +91,61 @@ def test_locked_limits_read():
     assert hysteresis.limits(ROOT / "signoff/schmitt_ihp.limits.toml") == BOUNDS
 
 
+def test_locked_conditions_read():
+    every = hysteresis.specified_conditions(ROOT / "signoff/schmitt_ihp.limits.toml")
+    assert len(every) == 45
+    assert every[0] == spice.Corner("tt", -40, 3.135) and every[-1] == spice.Corner("fs", 125, 3.465)
+    assert {corner.process for corner in every} == set(spice.PROCESSES)
+    assert {corner.temp for corner in every} == {-40, 27, 125} and {corner.vdd for corner in every} == {3.135, 3.3, 3.465}
+
+
+ROWS_TEXT = """[[corner]]
+name = "tt"
+process = "tt"
+[[corner]]
+name = "slow"
+process = "ss"
+[[spec]]
+name = "vh"
+min = 1.75
+at = {temp = [-40, 125], vdd = 3.3}
+[[spec]]
+name = "vl"
+max = 1.55
+at = {temp = [-40, 125], vdd = 3.3}
+[[spec]]
+name = "width"
+min = 0.7
+at = {temp = [-40, 125], vdd = 3.3}
+"""
+
+
+def test_conditions_follow_the_rows_at(tmp_path):
+    (tmp_path / "rows.toml").write_text(ROWS_TEXT)
+    assert hysteresis.specified_conditions(tmp_path / "rows.toml") == [
+        spice.Corner("tt", -40, 3.3), spice.Corner("tt", 125, 3.3), spice.Corner("ss", -40, 3.3), spice.Corner("ss", 125, 3.3)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("at = {temp = [-40, 125], vdd = 3.3}\n[[spec]]\nname = \"width\"", "[[spec]]\nname = \"width\"", "row vl has no temp and vdd"),
+    ("name = \"width\"\nmin = 0.7\nat = {temp = [-40, 125], vdd = 3.3}", "name = \"width\"\nmin = 0.7\nat = {temp = [-40, 27], vdd = 3.3}",
+     "different temperatures or supplies"),
+    ("process = \"ss\"\n", "", "a corner has no process"),
+])
+def test_conditions_refuse_rows_that_disagree(tmp_path, old, new, message):
+    assert old in ROWS_TEXT
+    (tmp_path / "rows.toml").write_text(ROWS_TEXT.replace(old, new, 1))
+    with pytest.raises(hysteresis.StudyError, match=message):
+        hysteresis.specified_conditions(tmp_path / "rows.toml")
+
+
 def test_limits_missing_or_garbled(tmp_path):
     with pytest.raises(hysteresis.StudyError, match="can't be read"):
         hysteresis.limits(tmp_path / "none.toml")
     (tmp_path / "bad.toml").write_text("[[spec]]\nname = \"vh\"\nmin = \n")
     with pytest.raises(hysteresis.StudyError, match="can't be read"):
         hysteresis.limits(tmp_path / "bad.toml")
-    (tmp_path / "short.toml").write_text("[[spec]]\nname = \"vh\"\nmin = 1.75\n")
+    (tmp_path / "short.toml").write_text("[[corner]]\nprocess = \"tt\"\n[[spec]]\nname = \"vh\"\nmin = 1.75\n")
     with pytest.raises(hysteresis.StudyError, match="lack a row"):
         hysteresis.limits(tmp_path / "short.toml")
 
@@ -113,3 +162,55 @@ def test_study_samples_match_signoff_samples_ihp(tmp_path):
     assert max(dc) - min(dc) > 0.001, dc
     for signed_off, studied in zip(ramp, dc):
         assert abs(signed_off - studied) <= 0.002, (ramp, dc)
+
+
+def own_3sigma_rows(config):
+    rows = tomllib.loads((ROOT / config).read_text())["spec"]
+    return [row for row in rows if row.get("statistic") == "3sigma"]
+
+
+@pytest.mark.parametrize("config, study", [("signoff/schmitt_ihp.toml", "doc/study_ihp.md")])
+def test_own_3sigma_rows_sit_where_each_limit_binds(config, study):
+    found = hysteresis.binding(ROOT / study)
+    held = set()
+    for row in own_3sigma_rows(config):
+        name = row["figure"].removeprefix("hyst.")
+        side = "min" if "min" in row else "max"
+        corner = found[name, side]
+        assert row["corners"] == [corner.process], (row["name"], corner)
+        assert row["at"] == {"temp": corner.temp, "vdd": corner.vdd}, (row["name"], corner)
+        held.add((name, side))
+    assert held == {("vh", "min"), ("vl", "max"), ("width", "min")}
+
+
+MARGINS = """# Hysteresis study
+
+## Margins
+
+| Limit | Smallest margin (mV) | Where |
+|---|---|---|
+| vh at least 1.75 V | 132.5 | fs, -40 C, 3.135 V |
+| vl at most 1.55 V | 145.5 | sf, 125 C, 3.465 V |
+
+## Mismatch
+"""
+
+
+def test_binding_reads_the_margins_table(tmp_path):
+    (tmp_path / "study.md").write_text(MARGINS)
+    assert hysteresis.binding(tmp_path / "study.md") == {
+        ("vh", "min"): spice.Corner("fs", -40, 3.135), ("vl", "max"): spice.Corner("sf", 125, 3.465)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "can't be read"),
+    (MARGINS.replace("## Margins", "## Limits"), "no margins table"),
+    (MARGINS.replace("| 132.5 | fs, -40 C", "| 132.5 | fs -40 C"), "can't be read"),
+    (MARGINS.replace("| vh at least 1.75 V | 132.5 | fs, -40 C, 3.135 V |\n| vl at most 1.55 V | 145.5 | sf, 125 C, 3.465 V |\n", ""),
+     "empty"),
+])
+def test_binding_refuses_a_missing_or_garbled_study(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "study.md").write_text(text)
+    with pytest.raises(hysteresis.StudyError, match=message):
+        hysteresis.binding(tmp_path / "study.md")

@@ -26,8 +26,8 @@ def test_garbled_kit_file(tmp_path):
 
 
 def test_kit_file_without_models(tmp_path):
-    (tmp_path / "ihp-sg13g2.toml").write_text('pdk = "ihp-sg13g2"\n[devices]\n[limits]\n')
-    with pytest.raises(kits.KitError, match=r"no \[models\]"):
+    (tmp_path / "ihp-sg13g2.toml").write_text('pdk = "ihp-sg13g2"\nextraction = ""\n[devices]\n[limits]\n')
+    with pytest.raises(kits.KitError, match="has no models"):
         kits.load("ihp-sg13g2", folder=tmp_path)
 
 

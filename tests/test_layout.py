@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -61,7 +62,7 @@ def test_order_refuses_counts_without_a_common_centroid(r1, r2):
 def test_built_array_is_equal_and_common_centroid(built):
     _, units = built
     roles = [unit.role for unit in units]
-    assert roles == resistor_array.order(roles.count(R1), roles.count(R2))
+    assert roles == [DUMMY, R2, R2, R1, R2, R2, DUMMY]
     assert len({(unit.body.width(), unit.body.height()) for unit in units}) == 1
     lefts = [unit.body.left for unit in units]
     assert len({second - first for first, second in zip(lefts, lefts[1:])}) == 1
@@ -149,6 +150,27 @@ def test_centroid_flags_an_off_centre_r1():
            unit(8000, ["n2", "n3"]), unit(10000, ["n3", "out"]), unit(12000, ["vss", "vss"])]
     faults = centroid.check(row)
     assert any(fault.startswith("the centroid of R1 is at x = 4.500 um") for fault in faults), faults
+
+
+def reference_row(left="vss", right="vss"):
+    def unit(x, nets):
+        return centroid.Found(db.Box(x, 0, x + 1000, 13420), nets)
+
+    return [unit(0, [left, left]), unit(2000, ["a", "n1"]), unit(4000, ["n1", "n2"]), unit(6000, ["in", "a"]),
+            unit(8000, ["n2", "n3"]), unit(10000, ["n3", "out"]), unit(12000, [right, right])]
+
+
+def test_centroid_passes_the_reference_row():
+    assert centroid.check(reference_row()) == []
+
+
+@pytest.mark.parametrize("left, right", [("out", "out"), ("out", "vss"), ("vss", "out"), ("vdd", "vss")])
+def test_centroid_flags_a_dummy_not_tied_to_vss(left, right):
+    faults = centroid.check(reference_row(left, right))
+    for side, index, x, net in (("left", 0, "0.000", left), ("right", 6, "12.000", right)):
+        shorted = f"unit {index} at x = {x} um is shorted to {net}, not tied to vss"
+        assert (shorted in faults) == (net != "vss"), faults
+        assert (f"the {side} end of the row is shorted, not a dummy" in faults) == (net != "vss"), faults
 
 
 def test_centroid_command(built, kit, tmp_path, capsys):
@@ -286,6 +308,57 @@ def test_garbled_schematic_fails_clearly(kit, tmp_path, old, new, message):
     assert old in GOOD
     with pytest.raises(schmitt.SchematicError, match=message):
         schmitt.parse(write(tmp_path, GOOD.replace(old, new, 1)), kit)
+
+
+def resized(instance, key, value):
+    """GOOD with one instance's w or l set to value um."""
+    lines = [re.sub(rf"\b{key}=\S+", f"{key}={value}u", line) if line.startswith(f"{instance} ") else line
+             for line in GOOD.split("\n")]
+    assert lines != GOOD.split("\n")
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("instance, key, value, message", [
+    ("xn1a", "w", 0.299, "under the nfet minimum of 0.3 um"), ("xn1a", "w", 0.295, "under the nfet minimum of 0.3 um"),
+    ("xn1a", "w", 10.005, "over the nfet maximum of 10 um"),
+    ("xn1a", "l", 0.445, "under the nfet minimum of 0.45 um"), ("xn1a", "l", 10.005, "over the nfet maximum of 10 um"),
+    ("xp1a", "w", 0.295, "under the pfet minimum of 0.3 um"), ("xp1a", "w", 10.005, "over the pfet maximum of 10 um"),
+    ("xp1a", "l", 0.395, "under the pfet minimum of 0.4 um"), ("xp1a", "l", 10.005, "over the pfet maximum of 10 um"),
+    ("xr1", "w", 0.495, "under the resistor minimum of 0.5 um"), ("xr1", "w", 1000.005, "over the resistor maximum of 1000 um"),
+    ("xr1", "l", 0.955, "under the resistor minimum of 0.96 um"), ("xr1", "l", 1000.005, "over the resistor maximum of 1000 um"),
+    ("xn1a", "w", 1.002, "off the 0.005 um grid"),
+])
+def test_sizes_past_the_kit_limits_are_refused(kit, tmp_path, instance, key, value, message):
+    circuit = schmitt.parse(write(tmp_path, resized(instance, key, value)), kit)
+    with pytest.raises(LayoutError, match=rf"{instance} {key}={value:g} um is {message}"):
+        schmitt.check_sizes(kit, circuit)
+
+
+@pytest.mark.parametrize("instance, key, value", [
+    ("xn1a", "w", 0.3), ("xn1a", "w", 10.0), ("xn1a", "l", 0.45), ("xn1a", "l", 10.0),
+    ("xp1a", "w", 0.3), ("xp1a", "w", 10.0), ("xp1a", "l", 0.4), ("xp1a", "l", 10.0),
+    ("xr1", "w", 0.5), ("xr1", "w", 1000.0), ("xr1", "l", 0.96), ("xr1", "l", 1000.0),
+])
+def test_sizes_at_the_kit_limits_pass(kit, tmp_path, instance, key, value):
+    schmitt.check_sizes(kit, schmitt.parse(write(tmp_path, resized(instance, key, value)), kit))
+
+
+def test_generator_writes_no_layout_for_a_size_past_the_limits(kit, tmp_path, capsys):
+    schematic = write(tmp_path, resized("xn1a", "w", 0.1))
+    out = tmp_path / "schmitt.gds"
+    assert schmitt.main(["--kit", "ihp-sg13g2", "--schematic", str(schematic), "--out", str(out)]) == 1
+    assert "xn1a w=0.1 um is under the nfet minimum of 0.3 um" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_kit_without_size_limits_is_refused(kit, tmp_path):
+    circuit = schmitt.parse(write(tmp_path, GOOD), kit)
+    nfet = {key: value for key, value in kit["limits"]["nfet"].items() if key != "l_min"}
+    with pytest.raises(LayoutError, match="nfet has no l_min"):
+        schmitt.check_sizes(dict(kit, limits=dict(kit["limits"], nfet=nfet)), circuit)
+    without_pfet = {key: value for key, value in kit["limits"].items() if key != "pfet"}
+    with pytest.raises(LayoutError, match="no sizes for the pfet"):
+        schmitt.check_sizes(dict(kit, limits=without_pfet), circuit)
 
 
 def test_unequal_resistor_units_are_refused(kit, tmp_path):

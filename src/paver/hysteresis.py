@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import re
 import statistics
 import tomllib
 from pathlib import Path
@@ -13,8 +14,7 @@ COARSE = 0.005
 FINE = 0.001
 GUARD = 0.020
 RAIL = 0.1
-TEMPS = (-40, 27, 125)
-SUPPLIES = (3.135, 3.3, 3.465)
+ROWS = ("vh", "vl", "width")
 
 DECK = """\
 .include {cell}
@@ -99,16 +99,41 @@ def spread(kit, cell, corner, samples, folder, workers=1):
     return table
 
 
-def limits(path):
-    """{row: (min, max)} of the vh, vl and width rows of a limits file."""
+def trip_rows(path):
+    """The corners of a limits file and its vh, vl and width rows by name."""
     try:
-        rows = tomllib.loads(Path(path).read_text())["spec"]
+        text = tomllib.loads(Path(path).read_text())
+        corners, rows = text["corner"], text["spec"]
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"limits {path} can't be read: {error}") from None
-    found = {row["name"]: (row.get("min"), row.get("max")) for row in rows if row.get("name") in ("vh", "vl", "width")}
-    if len(found) != 3:
+    found = {row["name"]: row for row in rows if row.get("name") in ROWS}
+    if len(found) != len(ROWS):
         raise StudyError(f"limits {path} lack a row of vh, vl and width")
-    return found
+    return corners, found
+
+
+def limits(path):
+    """{row: (min, max)} of the vh, vl and width rows of a limits file."""
+    return {name: (row.get("min"), row.get("max")) for name, row in trip_rows(path)[1].items()}
+
+
+def specified_conditions(path):
+    """Every corner, temperature and supply at which the vh, vl and width rows of a limits file hold."""
+    corners, rows = trip_rows(path)
+    spans = set()
+    for name, row in rows.items():
+        at = row.get("at", {})
+        if "temp" not in at or "vdd" not in at:
+            raise StudyError(f"limits {path}: row {name} has no temp and vdd in its at")
+        spans.add(tuple(tuple(value if isinstance(value, list) else [value]) for value in (at["temp"], at["vdd"])))
+    if len(spans) != 1:
+        raise StudyError(f"limits {path}: the rows vh, vl and width hold at different temperatures or supplies")
+    temps, supplies = spans.pop()
+    try:
+        processes = [corner["process"] for corner in corners]
+    except KeyError:
+        raise StudyError(f"limits {path}: a corner has no process") from None
+    return [spice.Corner(process, temp, vdd) for process in processes for temp in temps for vdd in supplies]
 
 
 def margins(table, bounds):
@@ -123,9 +148,32 @@ def margins(table, bounds):
     return found
 
 
-def conditions(kit, cell, folder, workers=1):
-    """The fine trip points at every corner, temperature and supply of the specification."""
-    every = [spice.Corner(process, temp, vdd) for process in spice.PROCESSES for temp in TEMPS for vdd in SUPPLIES]
+MARGIN_LINE = re.compile(r"^\| (\w+) at (least|most) [-+0-9.e]+ V \| (-?[0-9.]+) \| (\w+), (-?[0-9.]+) C, ([0-9.]+) V \|$")
+
+
+def binding(path):
+    """{(row, 'min' or 'max'): condition} from the margins table of a study report."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"study {path} can't be read: {error}") from None
+    if "\n## Margins\n" not in text:
+        raise StudyError(f"study {path} has no margins table")
+    section = text.split("\n## Margins\n", 1)[1].split("\n## ", 1)[0]
+    found = {}
+    for line in section.strip().splitlines()[2:]:
+        match = MARGIN_LINE.match(line)
+        if not match:
+            raise StudyError(f"study {path}: margins line {line!r} can't be read")
+        row, side, _, process, temp, vdd = match.groups()
+        found[row, "min" if side == "least" else "max"] = spice.Corner(process, float(temp), float(vdd))
+    if not found:
+        raise StudyError(f"study {path}: the margins table is empty")
+    return found
+
+
+def conditions(kit, cell, every, folder, workers=1):
+    """The fine trip points at each of the conditions every."""
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         found = pool.map(lambda corner: dc_trips(kit, cell, corner, Path(folder) / f"{corner.process}_{corner.temp:g}_{corner.vdd:g}"), every)
         return dict(zip(every, found))
@@ -135,11 +183,13 @@ def report(kit, cell, limits_path, samples, folder, workers=1):
     """The study as a markdown page: trip points at every condition, margins and mismatch spreads."""
     folder = Path(folder)
     bounds = limits(limits_path)
-    table = conditions(kit, cell, folder / "conditions", workers)
+    table = conditions(kit, cell, specified_conditions(limits_path), folder / "conditions", workers)
     smallest = margins(table, bounds)
     lines = [f"# Hysteresis study, {kit['name']}", "",
              f"Written by `make study` from {cell}. Each trip point is a plain ngspice .dc sweep of one cell, 5 mV coarse and then "
-             "1 mV fine, upward from where only the low state exists and downward from where only the high state exists.", "",
+             "1 mV fine, upward from where only the low state exists and downward from where only the high state exists. "
+             "The netlist is the pre-layout schematic, without parasitics. signoff's rows run on the netlist that Magic extracts "
+             f"from the layout with wire resistance and capacitance (`parasitics = \"rc\"`). {kit['extraction']}", "",
              "| Corner | Temp (C) | VDD (V) | VH (V) | VL (V) | Width (V) |", "|---|---|---|---|---|---|"]
     lines += [f"| {corner.process} | {corner.temp:g} | {corner.vdd:g} | {trip.vh:.4f} | {trip.vl:.4f} | {trip.width:.4f} |"
               for corner, trip in table.items()]

@@ -30,9 +30,9 @@ def load(name, folder=FOLDER):
         kit = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"kit {name}: {path} can't be read: {error}") from None
-    for key in ("pdk", "devices", "models", "limits"):
+    for key in ("pdk", "extraction", "devices", "models", "limits"):
         if key not in kit:
-            raise KitError(f"kit {name}: {path} has no [{key}]")
+            raise KitError(f"kit {name}: {path} has no {key}")
     kit["name"] = name
     kit["root"] = pdk_root() / kit["pdk"]
     return kit

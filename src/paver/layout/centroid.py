@@ -11,7 +11,10 @@ import klayout.db as db
 from .. import kits
 from . import LayoutError, layer
 from .resistor_array import DUMMY, R1, R2, chain
-from .schmitt import INPUT, NODE_A, OUTPUT, SUBCKT
+from .schmitt import GROUND, INPUT, NODE_A, OUTPUT, SUBCKT
+
+
+SHORTED = "shorted"
 
 
 class CentroidError(Exception):
@@ -80,7 +83,7 @@ def units(layout, cell, kit):
     return sorted(found, key=lambda unit: (unit.body.left, unit.body.bottom))
 
 
-def check(found, dbu=0.001, ends=(INPUT, NODE_A, OUTPUT)):
+def check(found, dbu=0.001, ends=(INPUT, NODE_A, OUTPUT), dummy_net=GROUND):
     """Faults of the array, as sentences; an empty list passes."""
     if not found:
         return ["no resistor units found"]
@@ -111,9 +114,12 @@ def check(found, dbu=0.001, ends=(INPUT, NODE_A, OUTPUT)):
     # roles from the wiring
     for k, unit in enumerate(found):
         unit.name = f"unit {k}"
-        if unit.nets[0] == unit.nets[1]:
+        if unit.nets[0] == unit.nets[1] == dummy_net:
             unit.role = DUMMY
-    wired = [unit for unit in found if unit.role != DUMMY]
+        elif unit.nets[0] == unit.nets[1]:
+            unit.role = SHORTED
+            faults.append(f"{where(unit)} is shorted to {unit.nets[0]}, not tied to {dummy_net}")
+    wired = [unit for unit in found if unit.role not in (DUMMY, SHORTED)]
     start, middle, end = ends
     try:
         for unit, _ in chain(wired, start, middle):

@@ -14,7 +14,7 @@ from . import resistor_array
 from .router import Pin, RouteError, Router
 
 SUBCKT = "schmitt"
-INPUT, NODE_A, OUTPUT = "in", "a", "out"
+INPUT, NODE_A, OUTPUT, GROUND = "in", "a", "out", "vss"
 INTERNAL = ("a", "m")
 UNITS = {"u": 1.0, "n": 1e-3}
 
@@ -99,6 +99,32 @@ def parse(path, kit, name=SUBCKT):
     return circuit
 
 
+def check_sizes(kit, circuit):
+    """Refuse every drawn w and l outside the kit description's limits or off its grid, naming each."""
+    limits, devices = kit["limits"], kit["devices"]
+    grid = limits["grid"]
+    faults = []
+    for element in circuit.elements:
+        kind = next(kind for kind in ("nfet", "pfet", "resistor") if devices[kind] == element.model)
+        bounds = limits.get(kind)
+        if not isinstance(bounds, dict):
+            raise LayoutError(f"kit {kit['name']}: [limits] has no sizes for the {kind}")
+        for key in ("w", "l"):
+            value = getattr(element, key)
+            try:
+                low, high = bounds[f"{key}_min"], bounds[f"{key}_max"]
+            except KeyError as missing:
+                raise LayoutError(f"kit {kit['name']}: [limits] {kind} has no {missing.args[0]}") from None
+            if value < low - 1e-9:
+                faults.append(f"{element.name} {key}={value:g} um is under the {kind} minimum of {low:g} um")
+            elif value > high + 1e-9:
+                faults.append(f"{element.name} {key}={value:g} um is over the {kind} maximum of {high:g} um")
+            elif abs(value / grid - round(value / grid)) > 1e-6:
+                faults.append(f"{element.name} {key}={value:g} um is off the {grid:g} um grid")
+    if faults:
+        raise LayoutError(f"sizes outside the kit's limits: {'; '.join(faults)}")
+
+
 def one_net(elements, index, what):
     nets = {element.nets[index] for element in elements}
     if len(nets) != 1:
@@ -170,6 +196,7 @@ def floorplan(groups, built, space, taps, array, reach):
 
 def build(kit, circuit):
     """The layout of circuit, its top cell and the placed resistor units."""
+    check_sizes(kit, circuit)
     devices = kit["devices"]
     nfets = [element for element in circuit.elements if element.model == devices["nfet"]]
     pfets = [element for element in circuit.elements if element.model == devices["pfet"]]

@@ -1,6 +1,6 @@
 # paver
 
-paver sizes, draws and characterises a resistor-feedback Schmitt trigger for 3.3 V mixed-signal blocks on IHP SG13G2 and SKY130. The trigger is two inverters in series. R1 (one unit) runs from the input to node `a`, INV1 drives node `m`, INV2 drives the non-inverting output, and R2 (four units in series) feeds the output back to `a`. The ideal thresholds are VH = Vinv (1 + R1/R2) and VL = VH - VDD R1/R2. The layout is written with klayout.db, and every figure of the specification is proved with ngspice on the extracted netlist over tt, ss, ff, sf and fs, -40 to 125 C and 3.3 V +/-5%.
+paver sizes, draws and characterises a resistor-feedback Schmitt trigger for 3.3 V mixed-signal blocks on IHP SG13G2 and SKY130. The trigger is two inverters in series. R1 (one unit) runs from the input to node `a`, INV1 drives node `m`, INV2 drives the non-inverting output, and R2 (four units in series) feeds the output back to `a`. The ideal thresholds are VH = Vinv (1 + R1/R2) and VL = VH - VDD R1/R2. The layout is written with klayout.db. signoff proves the DC trip points, the width, the delays, the triangle shifts and the bistable pair with ngspice on the extracted netlist at tt, ss, ff, sf and fs, at -40, 27 and 125 C and at 3.135, 3.3 and 3.465 V. The VH spread is measured from 40 mismatch samples at tt and 3.3 V, and at the three conditions where the VH, VL and width limits bind. The two prediction rows are not measured yet, because the sizing tool is not built.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -15,6 +15,30 @@ paver sizes, draws and characterises a resistor-feedback Schmitt trigger for 3.3
 - ngspice 45, KLayout 0.30, Magic 8.3 and netgen
 - the process kits under `$PDK_ROOT` (ihp-sg13g2, sky130A)
 - the installed `signoff` command, which runs DRC, LVS, extraction and every specification row on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+## Extraction
+
+signoff extracts the layout with Magic, wire resistance and capacitance both (`parasitics = "rc"` in signoff/schmitt_ihp.toml), and every row is simulated on that netlist. Magic's IHP technology gives poly, diffusion and NWell no sheet resistance, so the extracted resistors are those of the metals, the cuts and the substrate, which it takes at 3 kOhm/sq under the device and resistor bodies. The netlist holds resistors of up to 7.6 kOhm, which come from the reduction of Magic's resistor tree to a mesh or lie in that substrate. Solved as a network, the extraction of the layout of commit 9937b58 puts every device terminal on metal within 88 Ohm of its port (a, m and out within 65 Ohm, vdd within 37 Ohm), and only the bulk terminals of the nfets and resistors, reached through the substrate, lie up to 2.8 kOhm from vss. The study (`make study`) runs plain ngspice on the pre-layout schematic.
+
+The worst figure of each row with capacitance alone and with R and C, from `signoff run signoff/schmitt_ihp.toml` on the tree of commit COMMIT and from the same run with `parasitics = "c"` (spec rows only), is:
+
+| Row | C only | R and C | Where |
+|---|---|---|---|
+| vh, lowest | 1.8822 V | 1.8822 V | fs, -40 C, 3.135 V |
+| vl, highest | 1.4044 V | 1.4047 V | sf, 125 C, 3.465 V |
+| width, smallest | 0.74045 V | 0.73776 V | ff, 125 C, 3.135 V |
+| vh_spread, sigma | 3.32 mV | 3.29 mV | tt, 3.3 V (27 C with C, -40 C with R and C) |
+| delay_rise | 6.573 ns | 6.548 ns | ss, -40 C, 3.135 V |
+| delay_fall | 5.548 ns | 5.504 ns | ss, -40 C, 3.135 V |
+| tran_vh | 6.569 mV | 6.591 mV | 125 C, 3.465 V (fs with C, ss with R and C) |
+| tran_vl | 6.447 mV | 6.189 mV | ss, 125 C (3.3 V with C, 3.135 V with R and C) |
+| bistable | 3.1179 V | 3.1161 V | ff, 125 C, 3.135 V |
+| vh_low_3sigma | 1.8729 V | 1.8728 V | fs, -40 C, 3.135 V |
+| vl_high_3sigma | 1.4165 V | 1.4168 V | sf, 125 C, 3.465 V |
+| width_low_3sigma | 0.72328 V | 0.72206 V | ff, 125 C, 3.135 V |
+| bistable_samples | 3.2851 V | 3.2836 V | tt, 125 C, 3.3 V, sample 19 |
+
+The ramp moves up to 1 mV a time step and the two runs take different steps, so a difference of about 1 mV in a trip point is of the order of the bench's resolution. The width at ff, 125 C, 3.135 V is 2.7 mV smaller with R and C.
 
 ## Use
 
@@ -41,7 +65,7 @@ Everything under build/ is generated and never committed.
 
 ## Status
 
-The IHP SG13G2 cell is drawn, and signoff runs DRC, LVS, extraction and every row on it. Eight planted faults (tests/faults) are run by signoff on every IHP sign-off, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), and an end dummy deleted (the centroid check). The SKY130 cell, the device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
+The IHP SG13G2 cell is drawn, and signoff runs DRC, LVS, extraction and every row on it. Nine planted faults (tests/faults) are run by signoff on every IHP sign-off, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), and an end dummy deleted and both dummies tied to out (the centroid check, `make centroid`). The generator refuses any w or l outside the limits of the kit description (src/paver/kits/ihp-sg13g2.toml) before it draws anything. The SKY130 cell, the device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
 
 The IHP sizes in cells/schmitt_ihp.spice are a first cut, chosen from plain ngspice .dc sweeps and transients of candidate sizings before the sizing tool exists. The sweeps that confirm the chosen sizes are in doc/study_ihp.md, written by `make study`.
 

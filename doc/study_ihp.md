@@ -1,6 +1,6 @@
 # Hysteresis study, ihp-sg13g2
 
-Written by `make study` from cells/schmitt_ihp.spice. Each trip point is a plain ngspice .dc sweep of one cell, 5 mV coarse and then 1 mV fine, upward from where only the low state exists and downward from where only the high state exists.
+Written by `make study` from cells/schmitt_ihp.spice. Each trip point is a plain ngspice .dc sweep of one cell, 5 mV coarse and then 1 mV fine, upward from where only the low state exists and downward from where only the high state exists. The netlist is the pre-layout schematic, without parasitics. signoff's rows run on the netlist that Magic extracts from the layout with wire resistance and capacitance (`parasitics = "rc"`). Magic's IHP technology gives poly, diffusion and NWell no sheet resistance, so the extracted resistors are those of the metals, the cuts and the substrate (3 kOhm/sq).
 
 | Corner | Temp (C) | VDD (V) | VH (V) | VL (V) | Width (V) |
 |---|---|---|---|---|---|
