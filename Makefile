@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 KITS = ihp
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout centroid signoff study check test test-agreement pending clean
+.PHONY: all layout centroid ties cuts signoff study check test test-agreement pending clean
 
 all: layout signoff
 
@@ -15,6 +15,12 @@ build/gds/schmitt_ihp.gds: cells/schmitt_ihp.spice $(wildcard src/paver/layout/*
 
 centroid: layout
 	$(PYTHON) -m paver.layout.centroid build/gds/schmitt_ihp.gds --kit ihp-sg13g2
+
+ties: layout
+	$(PYTHON) -m paver.layout.ties build/gds/schmitt_ihp.gds --kit ihp-sg13g2
+
+cuts: layout
+	$(PYTHON) -m paver.layout.cuts build/gds/schmitt_ihp.gds --kit ihp-sg13g2
 
 signoff: layout
 	signoff run signoff/schmitt_ihp.toml -j $(JOBS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B5).
+The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B8).
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,18 @@ The findings below come from the design review of the plan, held before design w
      - normal
      - DR2 and DR9 say what is done and what waits for the sizing tool, DR11 names bistable_samples, DR10 names the commit of each run, and the README says which rows run where and that the prediction rows are not measured.
      - Read against signoff/schmitt_ihp.toml and signoff/pending in this change.
+   * - B6
+     - The only substrate tie was a ptap under the nfets and the only well tie an ntap over the pfets. The nfet N+ and the pfet P+ faced each other 2.8 um apart across the NWell edge with no tie between them, the farthest P+ lay 18.11 um from the ntap (LU.a allows 20 um), and the resistor array had no tie of its own, its far corner 34.32 um from the ptap.
+     - serious
+     - A substrate tie row and a well tie row stand between the nfet and the pfet rows, and each row is kept short enough that every point of its diffusion lies within 10 um of a tie of its kind (``tie_reach``). Two substrate strips run along the array. The largest distances are now 2.91 um (N+), 9.37 um (P+) and 15.19 um (resistor body), and the area grows from 898.72 to 991.62 um2.
+     - tests/test_layout.py holds the built layout to the reach, and checks the measure against hand calculations and just past the reach. The fault tie_rows_removed (tests/faults/tie_rows_removed.patch) must fail ``make ties``.
+   * - B7
+     - Every Via1 and Via2 on vdd, vss and out was a single cut (42 of them), and each INV2 gate had one contact, so one open cut floats half of INV2's gate or drops a supply.
+     - normal
+     - The router gives every access and every change of layer on vdd, vss and out a second cut on the neighbouring grid node, and every gate head carries at least two contacts, on a widened poly head where the gate is short.
+     - ``make cuts`` and tests/test_layout.py on the built layout, with cases of a single via, a pair, a pair on separate metal, and gates with no, one and two contacts.
+   * - B8
+     - Routing metal crossed the resistor bodies unevenly: Metal2 covered 1.42 um2 of one dummy and 0.27 um2 of the other, and a Metal3 track 5.12 um2 of one unit and none of the others.
+     - normal
+     - The router keeps both routing metals off the resistor bodies, so routes pass round the array above and below its heads.
+     - The centroid check fails when the routing metal over two units differs by more than one grid pitch of wire (0.1 um2), with cases 0.09 and 0.11 um2 apart in either order, and tests/test_layout.py finds no metal over any unit of the built layout.

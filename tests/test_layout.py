@@ -6,7 +6,7 @@ import pytest
 
 from paver import kits
 from paver.layout import LayoutError, layer, new_layout, pcells_ihp
-from paver.layout import centroid, resistor_array, schmitt
+from paver.layout import centroid, cuts, resistor_array, schmitt, ties
 from paver.layout.resistor_array import DUMMY, R1, R2
 from paver.layout.router import Pin, RouteError, Router
 
@@ -410,3 +410,152 @@ def test_units_stack_up_to_the_row_limit_and_no_further():
     offsets, width, height = schmitt.columns(row, built, 2 * 2000 + 499, 500)
     assert [(dx, dy) for _, dx, dy in offsets] == [(0, 0), (3500, 0), (7000, 0)]
     assert (width, height) == (10000, 2000)
+
+
+# ties
+
+def drawn(kit, shapes):
+    """A layout holding boxes given in um, one (layer name, left, bottom, right, top) each."""
+    layout = new_layout(kit)
+    cell = layout.create_cell("schmitt")
+    for name, *box in shapes:
+        cell.shapes(layer(layout, kit, name)).insert(db.DBox(*box))
+    return layout, cell
+
+
+NFET = [("Activ", 0, 0, 1, 1), ("GatPoly", 0.4, -0.2, 0.6, 1.2)]
+PFET = [("Activ", 20, 0, 21, 1), ("GatPoly", 20.4, -0.2, 20.6, 1.2), ("pSD", 19.8, -0.3, 21.2, 1.3), ("NWell", 15, -10, 30, 10)]
+
+
+def test_tie_distance_matches_a_hand_calculation(kit):
+    # nfet corner (0, 0) to the substrate tie's corner (4, 4): sqrt(32); pfet corner (20, 0) to the well tie at x = 23
+    layout, cell = drawn(kit, NFET + PFET + [("Activ", 4, 4, 5, 5), ("pSD", 3.9, 3.9, 5.1, 5.1), ("Activ", 23, 0, 24, 1)])
+    found = {reach.kind: reach for reach in ties.reaches(layout, cell, kit)}
+    assert found["nfet"].distance == pytest.approx(32 ** 0.5, abs=0.01)
+    assert found["nfet"].where == pytest.approx((0, 0))
+    assert found["pfet"].distance == pytest.approx(3.0, abs=0.01)
+    assert found["pfet"].where[0] == pytest.approx(20)
+
+
+def test_resistor_body_distance_matches_a_hand_calculation(kit):
+    # body (0, 0) to (1, 10) and a strip under it from y = -2 to -1: the top corners are 11 um away
+    layout, cell = drawn(kit, [("PolyRes", 0, 0, 1, 10), ("Activ", 0, -2, 1, -1), ("pSD", -0.1, -2.1, 1.1, -0.9)])
+    reach = ties.body_reach(layout, cell, kit)
+    assert reach.distance == pytest.approx(11.0, abs=0.01) and reach.where[1] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_distance_takes_the_farthest_point_in_either_order(order):
+    import numpy as np
+    points = np.array([[0.0, 0.0], [3000.0, 0.0]])[::order]
+    targets = np.array([[4000.0, 0.0, 5000.0, 1000.0], [-2500.0, 0.0, -2000.0, 1000.0]])[::order]
+    distance, where = ties.farthest(points, targets)
+    assert distance == pytest.approx(2000) and where == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("distance, fails", [(10.01, True), (9.99, False), (10.0, False)])
+def test_tie_check_just_past_and_inside_the_reach(distance, fails):
+    found = [ties.Reach("pfet", "well tie", distance, (1.0, 2.0)), ties.Reach("nfet", "substrate tie", 3.0, (0.0, 0.0))]
+    faults = ties.check(found, 10.0)
+    assert bool(faults) == fails, faults
+    if fails:
+        assert faults == [f"pfet diffusion at (1.00, 2.00) um is {distance:.2f} um from the nearest well tie, over 10 um"]
+
+
+@pytest.mark.parametrize("missing, message", [("substrate", "no substrate tie"), ("nfet", "no nfet diffusion")])
+def test_tie_check_fails_without_a_tie_or_a_device(kit, missing, message):
+    shapes = PFET + [("Activ", 23, 0, 24, 1)]
+    if missing == "substrate":
+        shapes += NFET
+    else:
+        shapes += [("Activ", 4, 4, 5, 5), ("pSD", 3.9, 3.9, 5.1, 5.1)]
+    layout, cell = drawn(kit, shapes)
+    with pytest.raises(LayoutError, match=message):
+        ties.reaches(layout, cell, kit)
+
+
+def test_built_layout_ties_every_device_within_the_reach(built, kit):
+    layout, top = centroid.read(built[0])
+    found = ties.reaches(layout, top, kit)
+    assert ties.check(found, kit["layout"]["place"]["tie_reach"]) == []
+    assert {reach.kind for reach in found} == {"nfet", "pfet"}
+
+
+@pytest.mark.parametrize("command", [ties.main, cuts.main])
+@pytest.mark.parametrize("content", [None, "this is no layout\n"])
+def test_layout_commands_refuse_a_missing_or_garbled_layout(tmp_path, capsys, command, content):
+    path = tmp_path / "schmitt.gds"
+    if content is not None:
+        path.write_text(content)
+    assert command([str(path), "--kit", "ihp-sg13g2"]) == 2
+    assert str(path) in capsys.readouterr().err
+
+
+# cuts
+
+def labelled(kit, shapes, labels):
+    layout, cell = drawn(kit, shapes)
+    for text, x, y in labels:
+        cell.shapes(layer(layout, kit, "Metal2_text")).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+    return layout, cell
+
+
+@pytest.mark.parametrize("second, net, faults", [
+    (False, "vss", ["net vss: a single Via1 at (0.500, 0.500) um"]), (True, "vss", []), (False, "a", [])])
+def test_lone_via_on_a_named_net(kit, second, net, faults):
+    shapes = [("Metal1", 0, 0, 2, 1), ("Metal2", 0, 0, 2, 1), ("Via1", 0.405, 0.405, 0.595, 0.595)]
+    if second:
+        shapes.append(("Via1", 1.405, 0.405, 1.595, 0.595))
+    layout, cell = labelled(kit, shapes, [(net, 1.0, 0.5)])
+    assert cuts.lone_vias(layout, cell, kit) == faults
+
+
+def test_vias_on_separate_metal_are_not_a_pair(kit):
+    shapes = [("Metal1", 0, 0, 2, 1), ("Metal2", 0, 0, 0.9, 1), ("Metal2", 1.1, 0, 2, 1),
+              ("Via1", 0.405, 0.405, 0.595, 0.595), ("Via1", 1.405, 0.405, 1.595, 0.595)]
+    layout, cell = labelled(kit, shapes, [("out", 0.5, 0.5)])
+    assert len(cuts.lone_vias(layout, cell, kit)) == 2
+
+
+@pytest.mark.parametrize("count", [0, 1, 2])
+def test_gate_contacts(kit, count):
+    shapes = [("Activ", 0, 0, 1, 1), ("GatPoly", 0.3, -0.2, 0.75, 1.8)]
+    shapes += [("Cont", 0.3 + 0.02 + 0.24 * k, 1.5, 0.3 + 0.02 + 0.24 * k + 0.16, 1.66) for k in range(count)]
+    layout, cell = drawn(kit, shapes)
+    faults = cuts.lone_gate_contacts(layout, cell, kit)
+    assert len(faults) == (1 if count < 2 else 0), faults
+
+
+def test_built_layout_has_second_cuts(built, kit):
+    layout, top = centroid.read(built[0])
+    assert cuts.lone_vias(layout, top, kit) == []
+    assert cuts.lone_gate_contacts(layout, top, kit) == []
+
+
+# routing metal over the resistor units
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("extra, fails", [(0.11, True), (0.09, False)])
+def test_unequal_routing_metal_over_the_units(order, extra, fails):
+    row = reference_row()
+    for unit in row:
+        unit.crossings = {"Metal2": 0.2e6}
+    row[[2, 4][::order][0]].crossings = {"Metal2": (0.2 + extra) * 1e6}
+    faults = [fault for fault in centroid.check(row, step=0.1) if "Metal2 covers" in fault]
+    assert bool(faults) == fails, faults
+
+
+def test_built_layout_has_no_routing_over_the_units(built, kit):
+    layout, top = centroid.read(built[0])
+    assert all(area == 0 for unit in centroid.units(layout, top, kit) for area in unit.crossings.values())
+
+
+@pytest.mark.parametrize("double", [True, False])
+def test_router_gives_double_nets_a_second_cut(kit, double):
+    layout, cell, placed = routing_case(kit, [("vss", 0, 0), ("vss", 12000, 6000), ("vss", 3000, 9000), ("a", 6000, 3000)])
+    router = Router(layout, kit, cell.bbox(), double={"vss"} if double else ())
+    router.route(cell, placed)
+    router.label(cell, "vss")
+    faults = cuts.lone_vias(layout, cell, kit)
+    assert (faults == []) == double, faults
+    assert len(set(connected(layout, cell, kit, placed[:3]))) == 1

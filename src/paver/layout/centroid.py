@@ -3,7 +3,7 @@
 import argparse
 import sys
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -29,6 +29,7 @@ class Found:
     nets: list
     name: str = ""
     role: str = ""
+    crossings: dict = field(default_factory=dict)
 
 
 def read(path, top=SUBCKT):
@@ -45,17 +46,19 @@ def read(path, top=SUBCKT):
     return layout, layout.cell(top)
 
 
-def units(layout, cell, kit):
-    """The units of the layout with the nets at their ends, named from the labels of the routing metals."""
+def extract(layout, cell, kit, without=None):
+    """The kit's conductors and cuts as extractor layers, joined and named from the labels.
+
+    The first conductor is taken less the layer without, when one is named.
+    """
     stack = kit["layout"]["stack"]
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    body = extractor.make_layer(layer(layout, kit, stack["resistor_body"]), "body")
     conductors = [extractor.make_layer(layer(layout, kit, name), name) for name in stack["conductors"]]
-    vias = [extractor.make_layer(layer(layout, kit, name), name) for name in stack["vias"]]
-    ends = conductors[0] - body
-    extractor.register(ends, "ends")
-    conductors[0] = ends
-    for lower, via, upper in zip(conductors, vias, conductors[1:]):
+    cuts = [extractor.make_layer(layer(layout, kit, name), name) for name in stack["vias"]]
+    if without is not None:
+        conductors[0] = conductors[0] - extractor.make_layer(layer(layout, kit, without), "without")
+        extractor.register(conductors[0], "ends")
+    for lower, via, upper in zip(conductors, cuts, conductors[1:]):
         extractor.connect(lower)
         extractor.connect(via)
         extractor.connect(lower, via)
@@ -66,7 +69,28 @@ def units(layout, cell, kit):
             text = extractor.make_text_layer(layer(layout, kit, f"{name}_text"), f"{name}_text")
             extractor.connect(conductors[index], text)
     extractor.extract_netlist()
+    return extractor, conductors, cuts
 
+
+def command_line(name, description, argv):
+    """The options, kit, layout and top cell of a layout check's command line."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m paver.layout.{name}", description=description)
+    parser.add_argument("layout")
+    parser.add_argument("--kit", required=True, choices=kits.KNOWN)
+    parser.add_argument("--cell", default=SUBCKT)
+    options = parser.parse_args(argv)
+    kit = kits.load(options.kit)
+    layout, cell = read(options.layout, options.cell)
+    return options, kit, layout, cell
+
+
+def units(layout, cell, kit):
+    """The units of the layout with the nets at their ends, named from the labels of the routing metals."""
+    stack = kit["layout"]["stack"]
+    extractor, conductors, _ = extract(layout, cell, kit, without=stack["resistor_body"])
+    ends = conductors[0]
+
+    routing = {name: db.Region(cell.begin_shapes_rec(layer(layout, kit, name))).merged() for name in kit["layout"]["route"]["layers"]}
     found = []
     for polygon in db.Region(cell.begin_shapes_rec(layer(layout, kit, stack["resistor_body"]))).merged().each():
         box = polygon.bbox()
@@ -79,12 +103,16 @@ def units(layout, cell, kit):
         for point in probes:
             net = extractor.probe_net(ends, point)
             nets.append(net.expanded_name() if net is not None else f"open at {point}")
-        found.append(Found(box, nets))
+        crossings = {name: (metal & db.Region(box)).area() for name, metal in routing.items()}
+        found.append(Found(box, nets, crossings=crossings))
     return sorted(found, key=lambda unit: (unit.body.left, unit.body.bottom))
 
 
-def check(found, dbu=0.001, ends=(INPUT, NODE_A, OUTPUT), dummy_net=GROUND):
-    """Faults of the array, as sentences; an empty list passes."""
+def check(found, dbu=0.001, ends=(INPUT, NODE_A, OUTPUT), dummy_net=GROUND, step=0.1):
+    """Faults of the array, as sentences; an empty list passes.
+
+    The routing metal over the units may differ by step um2 at most, a wire of one grid pitch.
+    """
     if not found:
         return ["no resistor units found"]
     faults = []
@@ -137,6 +165,14 @@ def check(found, dbu=0.001, ends=(INPUT, NODE_A, OUTPUT), dummy_net=GROUND):
         if unit.role != DUMMY:
             faults.append(f"the {side} end of the row is {unit.role or 'an unknown unit'}, not a dummy")
 
+    # equal routing metal over every unit
+    for name in sorted({name for unit in found for name in unit.crossings}):
+        areas = [unit.crossings.get(name, 0) * dbu * dbu for unit in found]
+        least, most = min(areas), max(areas)
+        if most - least > step + 1e-9:
+            faults.append(f"{name} covers {most:.3f} um2 of {where(found[areas.index(most)])} and "
+                          f"{least:.3f} um2 of {where(found[areas.index(least)])}, more than {step:g} um2 apart")
+
     # common centroid
     first = [unit.body.center().x for unit in found if unit.role == R1]
     second = [unit.body.center().x for unit in found if unit.role == R2]
@@ -146,25 +182,25 @@ def check(found, dbu=0.001, ends=(INPUT, NODE_A, OUTPUT), dummy_net=GROUND):
     return faults
 
 
+def crossing_step(kit):
+    """One grid pitch of routing wire, in um2."""
+    route = kit["layout"]["route"]
+    return route["pitch"] * route["wire"]
+
+
 def check_file(path, kit, top=SUBCKT):
     layout, cell = read(path, top)
-    return check(units(layout, cell, kit), layout.dbu)
+    return check(units(layout, cell, kit), layout.dbu, step=crossing_step(kit))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m paver.layout.centroid", description=__doc__)
-    parser.add_argument("layout")
-    parser.add_argument("--kit", required=True, choices=kits.KNOWN)
-    parser.add_argument("--cell", default=SUBCKT)
-    options = parser.parse_args(argv)
     try:
-        kit = kits.load(options.kit)
-        layout, cell = read(options.layout, options.cell)
+        options, kit, layout, cell = command_line("centroid", __doc__, argv)
         found = units(layout, cell, kit)
     except (kits.KitError, CentroidError, LayoutError) as error:
         print(f"centroid: {error}", file=sys.stderr)
         return 2
-    faults = check(found, layout.dbu)
+    faults = check(found, layout.dbu, step=crossing_step(kit))
     for fault in faults:
         print(f"centroid: {fault}")
     if faults:

@@ -108,10 +108,12 @@ class Primitives:
         enclosure, endcap = self.dbu(rules["poly_cont_enclosure"]), self.dbu(rules["metal1_cont_endcap"])
         gap = snap(self.layout, self.kit, max(self.place["gate_head_gap"], rules["poly_cont_to_active"]))
 
-        count = max(1, (gate.width() - 2 * enclosure + space) // (size + space))
+        # two contacts at least, on a head wider than a short gate where they need it
+        count = max(2, (gate.width() - 2 * enclosure + space) // (size + space))
         row = count * size + (count - 1) * space
         left = gate.left + (gate.width() - row) // 2
         left -= left % self.dbu(self.kit["layout"]["grid"])
+        head = db.Box(min(gate.left, left - enclosure), 0, max(gate.right, left + row + enclosure), 0)
         if side == "top":
             bottom = active.top + gap
         else:
@@ -119,6 +121,7 @@ class Primitives:
         contacts = [db.Box(left + k * (size + space), bottom, left + k * (size + space) + size, bottom + size) for k in range(count)]
 
         poly = db.Box(gate.left, min(gate.bottom, bottom - enclosure), gate.right, max(gate.top, bottom + size + enclosure))
+        pad = db.Box(head.left, bottom - enclosure, head.right, bottom + size + enclosure)
         metal = db.Box(min(gate.left, left - endcap), bottom - endcap, max(gate.right, left + row + endcap), bottom + size + endcap)
         height = snap(self.layout, self.kit, rules["metal1_min_area"] / (metal.width() * self.layout.dbu))
         if metal.height() < height:
@@ -127,6 +130,7 @@ class Primitives:
                 db.Box(metal.left, metal.bottom - grow, metal.right, metal.top)
 
         cell.shapes(self.layer("GatPoly")).insert(poly)
+        cell.shapes(self.layer("GatPoly")).insert(pad)
         for contact in contacts:
             cell.shapes(self.layer("Cont")).insert(contact)
         cell.shapes(self.layer("Metal1")).insert(metal)
@@ -158,11 +162,12 @@ class Primitives:
         self.cache[key] = result
         return result
 
-    def wells(self, cell, well, transistors):
-        """Draw the NWell over the boxes in well and the thick-oxide cover over the boxes in transistors."""
-        for name, boxes in (("NWell", well), ("ThickGateOx", transistors)):
-            cover = db.Box()
-            for box in boxes:
-                cover += box
-            if not cover.empty():
-                cell.shapes(self.layer(name)).insert(cover)
+    def wells(self, cell, well, rows):
+        """Draw the NWell over the boxes in well and a thick-oxide cover over the boxes of each transistor row."""
+        for name, groups in (("NWell", [well]), ("ThickGateOx", rows)):
+            for boxes in groups:
+                cover = db.Box()
+                for box in boxes:
+                    cover += box
+                if not cover.empty():
+                    cell.shapes(self.layer(name)).insert(cover)

@@ -28,6 +28,7 @@ class Net:
     nodes: set = field(default_factory=set)
     edges: set = field(default_factory=set)
     ends: set = field(default_factory=set)
+    partners: dict = field(default_factory=dict)
 
 
 STEP, WRONG_WAY, VIA = 1, 4, 3
@@ -35,7 +36,7 @@ BLOCKED = "a blockage"
 
 
 class Router:
-    def __init__(self, layout, kit, area, blockages=None):
+    def __init__(self, layout, kit, area, blockages=None, double=()):
         route = kit["layout"]["route"]
         self.layout = layout
         self.pitch = to_dbu(layout, route["pitch"])
@@ -57,6 +58,7 @@ class Router:
         self.rows = range(-(-area.bottom // self.pitch), area.top // self.pitch + 1)
         self.nets = {}
         self.owner = {}
+        self.double = set(double)
         for k, region in enumerate(blockages or []):
             self.block(k, region)
 
@@ -131,14 +133,18 @@ class Router:
             foreign = metal - own[name]
             foreign += db.Region([stub for holder, stub in placed if holder != name])
             for pin in net.pins:
-                node, stub = self.access_for(pin, foreign, taken)
+                node, stub = self.access_for(pin, foreign, taken, name in self.double)
+                if name in self.double:
+                    node, partner = node
+                    taken[partner] = name
+                    net.partners[pin.name] = partner
                 taken[node] = name
                 placed.append((name, stub))
                 net.access[pin.name] = node
                 net.stubs[pin.name] = stub
         self.owner.update(taken)
 
-    def access_for(self, pin, foreign, taken):
+    def access_for(self, pin, foreign, taken, double=False):
         box = pin.box
         columns = range(-(-(box.left - self.pitch) // self.pitch), (box.right + self.pitch) // self.pitch + 1)
         rows = range(-(-(box.bottom - self.pitch) // self.pitch), (box.top + self.pitch) // self.pitch + 1)
@@ -153,12 +159,24 @@ class Router:
                 stub = pad + self.square(nearest, self.pad)
                 outside = stub.area() - (stub & box).area()
                 candidates.append((outside, centre.sq_distance(box.center()), (0, i, j), stub))
+        stubs = {node: stub for _, _, node, stub in candidates}
         for _, _, node, stub in sorted(candidates):
             if node in taken or node in self.owner:
                 continue
-            if (foreign & db.Region(stub.enlarged(self.access_space, self.access_space))).is_empty():
-                return node, stub
+            pairs = [(None, stub)]
+            if double:
+                pairs = [(partner, stub + stubs[partner]) for partner in self.beside(node)
+                         if partner in stubs and partner not in taken and partner not in self.owner]
+            for partner, shape in pairs:
+                if (foreign & db.Region(shape.enlarged(self.access_space, self.access_space))).is_empty():
+                    return (node if partner is None else (node, partner)), shape
         raise RouteError(f"net {pin.net}: no free access point for pin {pin.name} at {self.where_box(box)}")
+
+    def beside(self, node):
+        """The four grid nodes next to node on its layer."""
+        k, i, j = node
+        return [(k, i + di, j + dj) for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1))
+                if i + di in self.columns and j + dj in self.rows]
 
     # routing
 
@@ -190,7 +208,33 @@ class Router:
                 net.nodes.add(node)
                 owner[node] = net.name
                 targets.pop(node, None)
+        for pin, partner in net.partners.items():
+            node = net.access[pin]
+            net.nodes.add(partner)
+            net.edges.add((min(node, partner), max(node, partner)))
+        if net.name in self.double:
+            self.second_cuts(net, owner)
         self.fill(net, owner)
+
+    def second_cuts(self, net, owner):
+        """Give every change of routing layer a second via on a free neighbouring node of both layers."""
+        vias = {a[1:] for a, b in net.edges if a[0] != b[0]}
+        paired = set()
+        for place in sorted(vias):
+            if place in paired:
+                continue
+            for _, i, j in self.beside((0, *place)):
+                if (i, j) in vias or all(owner.get((k, i, j)) in (None, net.name) for k in (0, 1)):
+                    for k in (0, 1):
+                        owner[(k, i, j)] = net.name
+                        net.nodes.add((k, i, j))
+                        net.edges.add((min((k, *place), (k, i, j)), max((k, *place), (k, i, j))))
+                    net.edges.add(((0, i, j), (1, i, j)))
+                    vias.add((i, j))
+                    paired |= {place, (i, j)}
+                    break
+            else:
+                raise RouteError(f"net {net.name}: no room for a second via at {self.where((0, *place))}")
 
     def neighbours(self, node):
         k, i, j = node
@@ -249,7 +293,7 @@ class Router:
             shapes = [cell.shapes(index) for index in self.layers]
             for stub in net.stubs.values():
                 cell.shapes(self.access_layer).insert(stub)
-            for node in net.access.values():
+            for node in list(net.access.values()) + list(net.partners.values()):
                 centre = self.point(node)
                 cell.shapes(self.vias[0]).insert(self.square(centre, self.via))
                 shapes[0].insert(self.square(centre, self.pad))

@@ -243,35 +243,50 @@ def build(kit, circuit):
     unit = kit_cells.resistor(devices["resistor"], w, l)
     array = db.Box(0, 0, len(slots) * unit.outline.width() + (len(slots) - 1) * space["array_space"], unit.outline.height())
     scratch = primitives(kit, new_layout(kit))
-    taps = sum(scratch.tap(kind, 1.0).outline.height() for kind in ("substrate", "well")) + 2 * space["tap_space"]
-    reach = to_dbu(layout, kit["layout"]["rules"]["latchup_distance"]) - space["tap_space"]
-    placed, block, beside = floorplan(groups, built, space, taps, array, reach)
+    tap_height = {kind: scratch.tap(kind, 1.0).outline.height() for kind in ("substrate", "well")}
+    taps = tap_height["substrate"] + tap_height["well"] + 2 * space["tap_space"]
+    space["row_space"] = taps + space["tap_space"]
+    strip = tap_height["substrate"] + space["tap_space"]
+    framed = db.Box(0, 0, array.width(), array.height() + 2 * strip)
+    # ties on both sides of every row, so a row may be twice the reach tall, less the gap to each tie's diffusion
+    margin = max(height - to_dbu(layout, kit["layout"]["rules"]["tap_width"]) for height in tap_height.values()) // 2
+    reach = 2 * (to_dbu(layout, place["tie_reach"]) - space["tap_space"] - margin)
+    placed, block, beside = floorplan(groups, built, space, taps, framed, reach)
 
     outlines = {"n": [], "p": []}
     for element, kind, x, y in placed:
         outlines[kind].append(put(built[element.name], x, y, element.name, dict(zip("dgs", element.nets[:3]))))
 
-    # taps along the rows
+    # taps outside the rows, and a substrate and a well tie row between them
     span = round(block.width() * layout.dbu, 3)
     substrate_tap = kit_cells.tap("substrate", span)
     well_tap = kit_cells.tap("well", span)
-    bottom = block.bottom - space["tap_space"] - substrate_tap.outline.height()
+    bottom = block.bottom - space["tap_space"] - tap_height["substrate"]
     put(substrate_tap, block.left, bottom, "substrate_tap", {"tap": substrate})
+    middle = max(box.top for box in outlines["n"]) + space["tap_space"]
+    put(substrate_tap, block.left, middle, "substrate_row", {"tap": substrate})
+    well_row = put(well_tap, block.left, middle + tap_height["substrate"] + space["tap_space"], "well_row", {"tap": well})
     well_box = put(well_tap, block.left, block.top + space["tap_space"], "well_tap", {"tap": well})
-    kit_cells.wells(top, outlines["p"] + [well_box], outlines["n"] + outlines["p"])
+    kit_cells.wells(top, outlines["p"] + [well_row, well_box], [outlines["n"], outlines["p"]])
 
-    # resistor array beside or below the transistors
+    # resistor array beside or below the transistors, between two substrate strips
     if beside:
         corner = db.Point(block.right + space["block_space"], bottom)
     else:
-        corner = db.Point(block.left, bottom - space["block_space"] - array.height())
-    array_cell, units = resistor_array.draw(layout, kit_cells, devices["resistor"], w, l, slots, corner, place["array_space"])
-    top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans(db.Vector(corner))))
+        corner = db.Point(block.left, bottom - space["block_space"] - framed.height())
+    array_tap = kit_cells.tap("substrate", round(array.width() * layout.dbu, 3))
+    put(array_tap, corner.x, corner.y, "array_tap_bottom", {"tap": substrate})
+    origin = corner + db.Vector(0, strip)
+    array_cell, units = resistor_array.draw(layout, kit_cells, devices["resistor"], w, l, slots, origin, place["array_space"])
+    top.insert(db.CellInstArray(array_cell.cell_index(), db.Trans(db.Vector(origin))))
+    put(array_tap, corner.x, origin.y + array.height() + space["tap_space"], "array_tap_top", {"tap": substrate})
     for unit in units:
         for side in ("bottom", "top"):
             pins.append(Pin(unit.nets[side], unit.pins[side], f"{unit.name}.{side}"))
 
-    router = Router(layout, kit, top.bbox())
+    # no routing over the resistor bodies, and two cuts on every via of the supplies and the output
+    bodies = db.Region([unit.body for unit in units])
+    router = Router(layout, kit, top.bbox(), blockages=[bodies, bodies], double={substrate, well, OUTPUT})
     router.route(top, pins)
     for net in circuit.ports + [net for net in INTERNAL if net not in circuit.ports]:
         if net not in router.nets:

@@ -1,0 +1,79 @@
+"""Single cuts in a layout: routing vias on the named nets without a second cut beside them, and gates with one contact."""
+
+import sys
+
+import klayout.db as db
+
+from .. import kits
+from . import LayoutError, layer
+from .centroid import CentroidError, command_line, extract
+from .schmitt import GROUND, OUTPUT
+
+NETS = ("vdd", GROUND, OUTPUT)
+
+
+def where(box, dbu):
+    return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um"
+
+
+def lone_vias(layout, cell, kit, nets=NETS):
+    """Faults: each routing via on one of nets whose lower and upper metal hold no other cut of its layer."""
+    extractor, _, cuts = extract(layout, cell, kit)
+    stack = kit["layout"]["stack"]
+    names = stack["vias"]
+
+    def flat(name):
+        return db.Region(cell.begin_shapes_rec(layer(layout, kit, name))).merged()
+
+    faults = []
+    for k in range(1, len(cuts)):
+        lower, upper = flat(stack["conductors"][k]), flat(stack["conductors"][k + 1])
+        shapes = list(flat(names[k]).each())
+        groups = {}
+        for polygon in shapes:
+            box = polygon.bbox()
+            net = extractor.probe_net(cuts[k], box.center())
+            name = net.expanded_name() if net is not None else ""
+            if name not in nets:
+                continue
+            probe = db.Region(box)
+            key = (tuple(sorted(str(part.bbox()) for part in lower.interacting(probe).each())),
+                   tuple(sorted(str(part.bbox()) for part in upper.interacting(probe).each())))
+            groups.setdefault((name, key), []).append(box)
+        for (name, _), boxes in sorted(groups.items()):
+            if len(boxes) < 2:
+                faults.append(f"net {name}: a single {names[k]} at {where(boxes[0], layout.dbu)}")
+    return faults
+
+
+def lone_gate_contacts(layout, cell, kit):
+    """Faults: each gate, a poly shape over diffusion, with fewer than two contacts."""
+    ties = kit["layout"]["ties"]
+    gate = db.Region(cell.begin_shapes_rec(layer(layout, kit, ties["gate"]))).merged()
+    active = db.Region(cell.begin_shapes_rec(layer(layout, kit, ties["active"]))).merged()
+    contacts = db.Region(cell.begin_shapes_rec(layer(layout, kit, kit["layout"]["stack"]["vias"][0])))
+    faults = []
+    for polygon in gate.interacting(active).each():
+        count = contacts.inside(db.Region(polygon)).count()
+        if count < 2:
+            faults.append(f"the gate at {where(polygon.bbox(), layout.dbu)} has {count} contact{'' if count == 1 else 's'}")
+    return faults
+
+
+def main(argv=None):
+    try:
+        options, kit, layout, cell = command_line("cuts", __doc__, argv)
+        faults = lone_vias(layout, cell, kit) + lone_gate_contacts(layout, cell, kit)
+    except (kits.KitError, CentroidError, LayoutError) as error:
+        print(f"cuts: {error}", file=sys.stderr)
+        return 2
+    for fault in faults:
+        print(f"cuts: {fault}")
+    if faults:
+        return 1
+    print(f"cuts: {options.layout}: every via on {', '.join(NETS)} has a second cut and every gate two contacts")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,6 +16,23 @@ paver sizes, draws and characterises a resistor-feedback Schmitt trigger for 3.3
 - the process kits under `$PDK_ROOT` (ihp-sg13g2, sky130A)
 - the installed `signoff` command, which runs DRC, LVS, extraction and every specification row on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
+## Layout
+
+The transistors stand in two rows, the nfets below the pfets, and each row lies between two tie rows: a substrate tie under the nfets, a substrate and a well tie row between the two rows, and a well tie over the pfets. A row is at most as tall as keeps every point of its diffusion within 10 um of a tie of its kind (`tie_reach` in the kit description). The resistor array stands beside the transistors between two substrate strips as wide as the array. No routing metal crosses a resistor body, so every unit sees the same metal. Every Via1 and Via2 on vdd, vss and out has a second cut beside it, and every gate has at least two contacts. `make ties`, `make cuts` and `make centroid` check these properties in the GDS.
+
+| Figure | commit 9937b58 | commit COMMIT |
+|---|---|---|
+| size | 30.26 x 29.70 um | 30.32 x 32.70 um |
+| area | 898.72 um2 | 991.62 um2 |
+| largest distance from nfet diffusion (N+) to a substrate tie | 4.70 um | 2.91 um |
+| largest distance from pfet diffusion (P+) to a well tie | 18.11 um | 9.37 um |
+| largest distance from a resistor body to a substrate tie | 34.32 um | 15.19 um |
+| Via1 and Via2 on vdd, vss and out without a second cut | 42 | 0 |
+| gates with a single contact | 4 | 0 |
+| routing metal over a resistor body, least and most of the seven units | 0 and 5.12 um2 (Metal3) | 0 and 0 |
+
+The distances are those printed by `python -m paver.layout.ties` on each GDS, the cuts are counted by `python -m paver.layout.cuts`, and the area is signoff's figure schmitt.area_um2.
+
 ## Extraction
 
 signoff extracts the layout with Magic, wire resistance and capacitance both (`parasitics = "rc"` in signoff/schmitt_ihp.toml), and every row is simulated on that netlist. Magic's IHP technology gives poly, diffusion and NWell no sheet resistance, so the extracted resistors are those of the metals, the cuts and the substrate, which it takes at 3 kOhm/sq under the device and resistor bodies. The netlist holds resistors of up to 7.6 kOhm, which come from the reduction of Magic's resistor tree to a mesh or lie in that substrate. Solved as a network, the extraction of the layout of commit 9937b58 puts every device terminal on metal within 88 Ohm of its port (a, m and out within 65 Ohm, vdd within 37 Ohm), and only the bulk terminals of the nfets and resistors, reached through the substrate, lie up to 2.8 kOhm from vss. The study (`make study`) runs plain ngspice on the pre-layout schematic.
@@ -57,6 +74,8 @@ Other targets:
 |---|---|
 | `make layout` | build/gds/schmitt_ihp.gds |
 | `make signoff` | `signoff run signoff/schmitt_ihp.toml` |
+| `make centroid`, `make ties`, `make cuts` | the array's matching, the tie distances and the second cuts, checked in build/gds/schmitt_ihp.gds |
+| `make test-agreement` | the study's .dc trip points against signoff's ramp at tt |
 | `make study` | doc/study_ihp.md, the .dc study at every condition and the mismatch spread at the binding conditions |
 | `make test` | pytest alone |
 | `make pending` | prints signoff/pending |
