@@ -20,7 +20,7 @@ paver sizes, draws and characterises a resistor-feedback Schmitt trigger for 3.3
 
 The transistors stand in two rows, the nfets below the pfets, and each row lies between two tie rows: a substrate tie under the nfets, a substrate and a well tie row between the two rows, and a well tie over the pfets. A row is at most as tall as keeps every point of its diffusion within 10 um of a tie of its kind (`tie_reach` in the kit description). The resistor array stands beside the transistors between two substrate strips as wide as the array. No routing metal crosses a resistor body, so every unit sees the same metal. Every Via1 and Via2 on vdd, vss and out has a second cut beside it, and every gate has at least two contacts. `make ties`, `make cuts` and `make centroid` check these properties in the GDS.
 
-| Figure | commit 9937b58 | commit COMMIT |
+| Figure | commit 9937b58 | commit eb2ba81 |
 |---|---|---|
 | size | 30.26 x 29.70 um | 30.32 x 32.70 um |
 | area | 898.72 um2 | 991.62 um2 |
@@ -37,23 +37,23 @@ The distances are those printed by `python -m paver.layout.ties` on each GDS, th
 
 signoff extracts the layout with Magic, wire resistance and capacitance both (`parasitics = "rc"` in signoff/schmitt_ihp.toml), and every row is simulated on that netlist. Magic's IHP technology gives poly, diffusion and NWell no sheet resistance, so the extracted resistors are those of the metals, the cuts and the substrate, which it takes at 3 kOhm/sq under the device and resistor bodies. The netlist holds resistors of up to 7.6 kOhm, which come from the reduction of Magic's resistor tree to a mesh or lie in that substrate. Solved as a network, the extraction of the layout of commit 9937b58 puts every device terminal on metal within 88 Ohm of its port (a, m and out within 65 Ohm, vdd within 37 Ohm), and only the bulk terminals of the nfets and resistors, reached through the substrate, lie up to 2.8 kOhm from vss. The study (`make study`) runs plain ngspice on the pre-layout schematic.
 
-The worst figure of each row with capacitance alone and with R and C, from `signoff run signoff/schmitt_ihp.toml` on the tree of commit 94ed52d and from the same run with `parasitics = "c"` (spec rows only), is:
+The worst figure of each row with capacitance alone and with R and C, from `signoff run signoff/schmitt_ihp.toml` on the tree of commit 94ed52d and from the same run with `parasitics = "c"` (spec rows only), is given below, with the same run on the tied layout of commit eb2ba81 (section Layout) in the last column.
 
-| Row | C only | R and C | Where |
-|---|---|---|---|
-| vh, lowest | 1.8822 V | 1.8822 V | fs, -40 C, 3.135 V |
-| vl, highest | 1.4044 V | 1.4047 V | sf, 125 C, 3.465 V |
-| width, smallest | 0.74045 V | 0.73776 V | ff, 125 C, 3.135 V |
-| vh_spread, sigma | 3.32 mV | 3.29 mV | tt, 3.3 V (27 C with C, -40 C with R and C) |
-| delay_rise | 6.573 ns | 6.548 ns | ss, -40 C, 3.135 V |
-| delay_fall | 5.548 ns | 5.504 ns | ss, -40 C, 3.135 V |
-| tran_vh | 6.569 mV | 6.591 mV | 125 C, 3.465 V (fs with C, ss with R and C) |
-| tran_vl | 6.447 mV | 6.189 mV | ss, 125 C (3.3 V with C, 3.135 V with R and C) |
-| bistable | 3.1179 V | 3.1161 V | ff, 125 C, 3.135 V |
-| vh_low_3sigma | 1.8729 V | 1.8728 V | fs, -40 C, 3.135 V |
-| vl_high_3sigma | 1.4165 V | 1.4168 V | sf, 125 C, 3.465 V |
-| width_low_3sigma | 0.72328 V | 0.72206 V | ff, 125 C, 3.135 V |
-| bistable_samples | 3.2851 V | 3.2836 V | tt, 125 C, 3.3 V, sample 19 |
+| Row | C only | R and C | Where | R and C, eb2ba81 |
+|---|---|---|---|---|
+| vh, lowest | 1.8822 V | 1.8822 V | fs, -40 C, 3.135 V | 1.8822 V |
+| vl, highest | 1.4044 V | 1.4047 V | sf, 125 C, 3.465 V | 1.4044 V |
+| width, smallest | 0.74045 V | 0.73776 V | ff, 125 C, 3.135 V | 0.73994 V |
+| vh_spread, sigma | 3.32 mV | 3.29 mV | tt, 3.3 V (27 C with C, -40 C with R and C) | 3.55 mV (125 C) |
+| delay_rise | 6.573 ns | 6.548 ns | ss, -40 C, 3.135 V | 6.622 ns |
+| delay_fall | 5.548 ns | 5.504 ns | ss, -40 C, 3.135 V | 5.585 ns |
+| tran_vh | 6.569 mV | 6.591 mV | 125 C, 3.465 V (fs with C, ss with R and C) | 6.435 mV (ss, -40 C, 3.465 V) |
+| tran_vl | 6.447 mV | 6.189 mV | ss, 125 C (3.3 V with C, 3.135 V with R and C) | 6.36 mV (ss, 125 C, 3.465 V) |
+| bistable | 3.1179 V | 3.1161 V | ff, 125 C, 3.135 V | 3.1169 V |
+| vh_low_3sigma | 1.8729 V | 1.8728 V | fs, -40 C, 3.135 V | 1.8727 V |
+| vl_high_3sigma | 1.4165 V | 1.4168 V | sf, 125 C, 3.465 V | 1.4146 V |
+| width_low_3sigma | 0.72328 V | 0.72206 V | ff, 125 C, 3.135 V | 0.72522 V |
+| bistable_samples | 3.2851 V | 3.2836 V | tt, 125 C, 3.3 V, sample 19 | 3.2843 V (sample 3) |
 
 The ramp moves up to 1 mV a time step and the two runs take different steps, so a difference of about 1 mV in a trip point is of the order of the bench's resolution. The width at ff, 125 C, 3.135 V is 2.7 mV smaller with R and C.
 
@@ -84,7 +84,7 @@ Everything under build/ is generated and never committed.
 
 ## Status
 
-The IHP SG13G2 cell is drawn, and signoff runs DRC, LVS, extraction and every row on it. Nine planted faults (tests/faults) are run by signoff on every IHP sign-off, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), and an end dummy deleted and both dummies tied to out (the centroid check, `make centroid`). The generator refuses any w or l outside the limits of the kit description (src/paver/kits/ihp-sg13g2.toml) before it draws anything. The SKY130 cell, the device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
+The IHP SG13G2 cell is drawn, and signoff runs DRC, LVS, extraction and every row on it. Ten planted faults (tests/faults) are run by signoff on every IHP sign-off, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), an end dummy deleted and both dummies tied to out (the centroid check, `make centroid`), and the tie rows between the nfets and the pfets removed (`make ties`). The generator refuses any w or l outside the limits of the kit description (src/paver/kits/ihp-sg13g2.toml) before it draws anything. The SKY130 cell, the device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
 
 The IHP sizes in cells/schmitt_ihp.spice are a first cut, chosen from plain ngspice .dc sweeps and transients of candidate sizings before the sizing tool exists. The sweeps that confirm the chosen sizes are in doc/study_ihp.md, written by `make study`.
 
