@@ -26,7 +26,7 @@ The findings below come from the design review of the plan, held before design w
      - Signing off in both ``make`` and ``make check`` and counting too few runs put CI near 58 minutes on 2 cores before installs.
      - serious
      - .ci/run builds the inputs of sign-off without signing off and then runs ``make check``, which runs ``signoff run`` once per kit. Bistable is in the hyst deck and delay in the tran deck, so each run loads the models once. Every stage prints its wall time.
-     - Each CI run's stage times. IHP alone: 504 s on two cores, in the clean-clone run of 2026-12-25 at commit 6ce6195. SKY130 joins the budget in the SKY130 issue.
+     - Each CI run's stage times. IHP alone on two cores: 504 s with C extraction (clean-clone run at commit 6ce6195), and 1028 s with R and C and ten faults (clean-clone run at commit b819d79: 703 s of rows, 296 s of faults). R and C make a hyst run 1.3 times and a tran run 1.6 times as long on one core. SKY130 joins the budget with its cell, and both kits are then measured against the Schmitt share of 36 minutes.
    * - DR4
      - signoff runs LVS with Magic and netgen only, while the specification asks for the kit's KLayout LVS deck on SG13G2.
      - normal

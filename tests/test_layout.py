@@ -510,6 +510,14 @@ def test_lone_via_on_a_named_net(kit, second, net, faults):
     assert cuts.lone_vias(layout, cell, kit) == faults
 
 
+@pytest.mark.parametrize("gap, pair", [(0.9, True), (1.1, False)])
+def test_vias_far_apart_on_one_metal_are_not_a_pair(kit, gap, pair):
+    shapes = [("Metal1", 0, 0, 3, 1), ("Metal2", 0, 0, 3, 1),
+              ("Via1", 0.405, 0.405, 0.595, 0.595), ("Via1", 0.405 + gap, 0.405, 0.595 + gap, 0.595)]
+    layout, cell = labelled(kit, shapes, [("vdd", 0.5, 0.5)])
+    assert (cuts.lone_vias(layout, cell, kit) == []) == pair
+
+
 def test_vias_on_separate_metal_are_not_a_pair(kit):
     shapes = [("Metal1", 0, 0, 2, 1), ("Metal2", 0, 0, 0.9, 1), ("Metal2", 1.1, 0, 2, 1),
               ("Via1", 0.405, 0.405, 0.595, 0.595), ("Via1", 1.405, 0.405, 1.595, 0.595)]

@@ -16,8 +16,8 @@ def where(box, dbu):
     return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um"
 
 
-def lone_vias(layout, cell, kit, nets=NETS):
-    """Faults: each routing via on one of nets whose lower and upper metal hold no other cut of its layer."""
+def lone_vias(layout, cell, kit, nets=NETS, near=1.0):
+    """Faults: each routing via on one of nets with no other cut of its layer within near um on the same two metals."""
     extractor, _, cuts = extract(layout, cell, kit)
     stack = kit["layout"]["stack"]
     names = stack["vias"]
@@ -40,9 +40,11 @@ def lone_vias(layout, cell, kit, nets=NETS):
             key = (tuple(sorted(str(part.bbox()) for part in lower.interacting(probe).each())),
                    tuple(sorted(str(part.bbox()) for part in upper.interacting(probe).each())))
             groups.setdefault((name, key), []).append(box)
+        reach = near / layout.dbu
         for (name, _), boxes in sorted(groups.items()):
-            if len(boxes) < 2:
-                faults.append(f"net {name}: a single {names[k]} at {where(boxes[0], layout.dbu)}")
+            for box in boxes:
+                if not any(other is not box and box.center().distance(other.center()) <= reach for other in boxes):
+                    faults.append(f"net {name}: a single {names[k]} at {where(box, layout.dbu)}")
     return faults
 
 
