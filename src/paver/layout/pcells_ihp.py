@@ -113,7 +113,6 @@ class Primitives:
         row = count * size + (count - 1) * space
         left = gate.left + (gate.width() - row) // 2
         left -= left % self.dbu(self.kit["layout"]["grid"])
-        head = db.Box(min(gate.left, left - enclosure), 0, max(gate.right, left + row + enclosure), 0)
         if side == "top":
             bottom = active.top + gap
         else:
@@ -121,7 +120,7 @@ class Primitives:
         contacts = [db.Box(left + k * (size + space), bottom, left + k * (size + space) + size, bottom + size) for k in range(count)]
 
         poly = db.Box(gate.left, min(gate.bottom, bottom - enclosure), gate.right, max(gate.top, bottom + size + enclosure))
-        pad = db.Box(head.left, bottom - enclosure, head.right, bottom + size + enclosure)
+        pad = db.Box(min(gate.left, left - enclosure), bottom - enclosure, max(gate.right, left + row + enclosure), bottom + size + enclosure)
         metal = db.Box(min(gate.left, left - endcap), bottom - endcap, max(gate.right, left + row + endcap), bottom + size + endcap)
         height = snap(self.layout, self.kit, rules["metal1_min_area"] / (metal.width() * self.layout.dbu))
         if metal.height() < height:

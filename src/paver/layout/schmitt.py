@@ -173,7 +173,7 @@ def stack(groups, built, limits, space):
 def floorplan(groups, built, space, taps, array, reach):
     """The transistor places, their block and whether the array goes beside it, for the smallest cell.
 
-    Each row may grow from its tallest unit up to the array's height, but never beyond reach from its tap.
+    Each row may grow from its tallest unit up to the array's height, but never taller than reach.
     """
     tallest = {kind: max(built[element.name].outline.height() for group in groups for element in group[index])
                for index, kind in enumerate("pn")}
