@@ -31,7 +31,7 @@ The transistors stand in two rows, the nfets below the pfets, and each row lies 
 | gates with a single contact | 4 | 0 |
 | routing metal over a resistor body, least and most of the seven units | 0 and 5.12 um2 (Metal3) | 0 and 0 |
 
-The distances are those printed by `python -m paver.layout.ties` on each GDS, the cuts are counted by `python -m paver.layout.cuts`, and the area is signoff's figure schmitt.area_um2.
+The distances are those printed by `python -m paver.layout.ties` on each GDS, the cuts are counted by `python -m paver.layout.cuts`, the metal over the units is printed by `python -m paver.layout.centroid` (Metal2 covered 1.42 um2 of one dummy and 0.27 um2 of the other at commit 9937b58), and the area is signoff's figure schmitt.area_um2.
 
 ## Extraction
 
