@@ -100,7 +100,7 @@ The findings below come from the design review of the plan, held before design w
    * - B1
      - signoff extracted capacitance only (the default ``parasitics = "c"``), while the specification asks for R and C. With ``"rc"`` at commit 9937b58 the hyst run at tt, 27 C, 3.3 V, sample 20 stopped with "Timestep too small" at the falling trip of the downward ramp (t = 623.717 us), so vh_spread, the three own 3-sigma rows and bistable_samples had no value.
      - serious
-     - ``parasitics = "rc"`` in signoff/schmitt_ihp.toml. ngspice gives up on a time point after itl4 Newton iterations. Runs of that sample with itl4 at 5, 99 and the default of 10 were identical, so ngspice applies at least 100. It then retries with a step cut by 8 from the last unconverged iterate, not from the last accepted point, and in that sample every retry failed down to 3.75e-19 s. A transient restarted from the last accepted point, with every node of the downward copy set by .ic, switched normally at VL = 1.2416 V, so the circuit has a solution there. Both transient decks now set ``itl4=1000``. The sample passed with itl4 at 101, 150, 300, 500 and 1000. Over 40 samples at tt, 27 C, 3.3 V the option cut the rejected time points from 1366 to 429.
+     - ``parasitics = "rc"`` in signoff/schmitt_ihp.toml. ngspice gives up on a time point after itl4 Newton iterations. Runs of that sample with itl4 at 5, 99 and the default of 10 were identical, so ngspice applies at least 100. It then retries with a step cut by 8 from the last unconverged iterate, not from the last accepted point, and in that sample every retry failed down to 3.75e-19 s. A transient restarted from the last accepted point, with every node of the downward copy set by .ic, switched normally at VL = 1.2416 V, so the circuit has a solution there. Both transient decks now set ``itl4=1000``. The sample passed with itl4 at 101, 150, 300, 500 and 1000. Over 40 samples at tt, 27 C, 3.3 V (the hyst deck of commit 94ed52d on its R and C extraction, run with and without the option) it cut the rejected time points from 1366 to 429.
      - IHP: every run of ``signoff run signoff/schmitt_ihp.toml`` with R and C (45 conditions of each deck and 120 samples). 900 samples of the hyst deck (300 at each of -40, 27 and 125 C, tt, 3.3 V) with R and C, through ``signoff sim``: before the option 899 of 900 runs gave a value (sample 20 at 27 C stopped), and with it on the tree of commit 94ed52d all 900 did. The worst figure of every row with C and with R and C is tabled in the README, section Extraction.
    * - B2
      - The generator drew a layout without a word for an INV1 nfet of w = 0.1 um, under the kit description's w_min of 0.30 um, and the kit's PCells draw broken devices for some sizes.

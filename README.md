@@ -66,7 +66,7 @@ On a fresh machine, from the repository's root:
 
 `.ci/run` installs the Debian and Python packages that these need (Python packages go into a virtual environment under build/), builds the layouts, and runs `make check` with an empty HOME. It prints the wall time of each stage.
 
-On a clean clone held to two cores of an 8-core machine (`taskset -c 0,1`), with an empty HOME and nothing else running, the run of 2026-12-25 at commit b819d79 took 1028 s: 15 s of installs and layout, 14 s of pytest, 703 s for the specification rows of schmitt_ihp and 296 s for its ten planted faults. The same run at commit 6ce6195, with capacitance extraction only, took 504 s (335 s of rows and 146 s of faults). On one core an R and C hyst run takes 2.9 s against 2.25 s with C only, and a tran run 7.6 s against 4.8 s. SKY130 is not in the budget yet.
+On a clean clone held to two cores of an 8-core machine (`taskset -c 0,1`), with an empty HOME and nothing else running, the run of 2026-12-25 at commit b819d79 took 1028 s: 15 s of installs and layout, 14 s of pytest, 703 s for the specification rows of schmitt_ihp and 296 s for its ten planted faults. The same run at commit 6ce6195, with capacitance extraction only, took 504 s (335 s of rows and 146 s of faults). On one core, one run of each deck at tt, 27 C, 3.3 V on the extractions of commit 94ed52d takes 2.9 s (hyst) and 7.6 s (tran) with R and C, against 2.25 s and 4.8 s with C only. SKY130 is not in the budget yet.
 
 Other targets:
 
