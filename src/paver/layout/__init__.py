@@ -36,6 +36,11 @@ def layer(layout, kit, name):
     return layout.layer(number, datatype)
 
 
+def merged(layout, cell, kit, name):
+    """Every shape of the kit's layer name under cell, flattened and merged."""
+    return db.Region(cell.begin_shapes_rec(layer(layout, kit, name))).merged()
+
+
 def to_dbu(layout, microns):
     return round(microns / layout.dbu)
 

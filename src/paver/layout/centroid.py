@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kits
-from . import LayoutError, layer
+from . import LayoutError, layer, merged
 from .resistor_array import DUMMY, R1, R2, chain
 from .schmitt import GROUND, INPUT, NODE_A, OUTPUT, SUBCKT
 
@@ -90,9 +90,9 @@ def units(layout, cell, kit):
     extractor, conductors, _ = extract(layout, cell, kit, without=stack["resistor_body"])
     ends = conductors[0]
 
-    routing = {name: db.Region(cell.begin_shapes_rec(layer(layout, kit, name))).merged() for name in kit["layout"]["route"]["layers"]}
+    routing = {name: merged(layout, cell, kit, name) for name in kit["layout"]["route"]["layers"]}
     found = []
-    for polygon in db.Region(cell.begin_shapes_rec(layer(layout, kit, stack["resistor_body"]))).merged().each():
+    for polygon in merged(layout, cell, kit, stack["resistor_body"]).each():
         box = polygon.bbox()
         centre = box.center()
         if box.height() >= box.width():

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 from .. import kits
-from . import LayoutError, layer
+from . import LayoutError, merged
 from .centroid import CentroidError, command_line, extract
 from .schmitt import GROUND, OUTPUT
 
@@ -21,14 +21,10 @@ def lone_vias(layout, cell, kit, nets=NETS, near=1.0):
     extractor, _, cuts = extract(layout, cell, kit)
     stack = kit["layout"]["stack"]
     names = stack["vias"]
-
-    def flat(name):
-        return db.Region(cell.begin_shapes_rec(layer(layout, kit, name))).merged()
-
     faults = []
     for k in range(1, len(cuts)):
-        lower, upper = flat(stack["conductors"][k]), flat(stack["conductors"][k + 1])
-        shapes = list(flat(names[k]).each())
+        lower, upper = (merged(layout, cell, kit, stack["conductors"][index]) for index in (k, k + 1))
+        shapes = list(merged(layout, cell, kit, names[k]).each())
         groups = {}
         for polygon in shapes:
             box = polygon.bbox()
@@ -51,9 +47,8 @@ def lone_vias(layout, cell, kit, nets=NETS, near=1.0):
 def lone_gate_contacts(layout, cell, kit):
     """Faults: each gate, a poly shape over diffusion, with fewer than two contacts."""
     ties = kit["layout"]["ties"]
-    gate = db.Region(cell.begin_shapes_rec(layer(layout, kit, ties["gate"]))).merged()
-    active = db.Region(cell.begin_shapes_rec(layer(layout, kit, ties["active"]))).merged()
-    contacts = db.Region(cell.begin_shapes_rec(layer(layout, kit, kit["layout"]["stack"]["vias"][0])))
+    gate, active = merged(layout, cell, kit, ties["gate"]), merged(layout, cell, kit, ties["active"])
+    contacts = merged(layout, cell, kit, kit["layout"]["stack"]["vias"][0])
     faults = []
     for polygon in gate.interacting(active).each():
         count = contacts.inside(db.Region(polygon)).count()

@@ -3,11 +3,10 @@
 import sys
 from dataclasses import dataclass
 
-import klayout.db as db
 import numpy as np
 
 from .. import kits
-from . import LayoutError, layer
+from . import LayoutError, merged
 from .centroid import CentroidError, command_line
 
 STEP = 0.05
@@ -27,15 +26,8 @@ class Reach:
 def regions(layout, cell, kit):
     """Diffusion of the nfets and pfets and the substrate and well ties, from the kit's tie layers."""
     names = kit["layout"]["ties"]
-
-    def region(key):
-        return db.Region(cell.begin_shapes_rec(layer(layout, kit, names[key]))).merged()
-
-    active, gate, well, p_implant = (region(key) for key in ("active", "gate", "well", "p_implant"))
-    if "tap" in names:
-        devices, ties = active, region("tap")
-    else:
-        devices, ties = active.interacting(gate), active.not_interacting(gate)
+    active, gate, well, p_implant = (merged(layout, cell, kit, names[key]) for key in ("active", "gate", "well", "p_implant"))
+    devices, ties = active.interacting(gate), active.not_interacting(gate)
     return {
         "nfet": devices - well,
         "pfet": devices & well,
@@ -77,28 +69,26 @@ def farthest(points, targets):
     return float(nearest[index]), tuple(points[index])
 
 
+def measure(layout, source, target, kind, tie, step, what=None):
+    """The farthest point of region source from region target, as a Reach in um; what names the source in errors."""
+    if source.is_empty():
+        raise LayoutError(f"the layout has no {what or kind}")
+    if target.is_empty():
+        raise LayoutError(f"the layout has no {tie}")
+    distance, where = farthest(grid_points(source, step / layout.dbu), boxes(target))
+    return Reach(kind, tie, distance * layout.dbu, (where[0] * layout.dbu, where[1] * layout.dbu))
+
+
 def reaches(layout, cell, kit, step=STEP):
     """The largest distance from nfet diffusion to a substrate tie and from pfet diffusion to a well tie."""
     found = regions(layout, cell, kit)
-    result = []
-    for kind, tie in KINDS:
-        if found[kind].is_empty():
-            raise LayoutError(f"the layout has no {kind} diffusion")
-        if found[tie].is_empty():
-            raise LayoutError(f"the layout has no {tie}")
-        distance, where = farthest(grid_points(found[kind], step / layout.dbu), boxes(found[tie]))
-        result.append(Reach(kind, tie, distance * layout.dbu, (where[0] * layout.dbu, where[1] * layout.dbu)))
-    return result
+    return [measure(layout, found[kind], found[tie], kind, tie, step, f"{kind} diffusion") for kind, tie in KINDS]
 
 
 def body_reach(layout, cell, kit, step=STEP):
     """The largest distance from a resistor body to a substrate tie, printed but not held to the reach."""
-    body = db.Region(cell.begin_shapes_rec(layer(layout, kit, kit["layout"]["stack"]["resistor_body"]))).merged()
-    substrate = regions(layout, cell, kit)["substrate tie"]
-    if body.is_empty() or substrate.is_empty():
-        raise LayoutError("the layout has no resistor body or no substrate tie")
-    distance, where = farthest(grid_points(body, step / layout.dbu), boxes(substrate))
-    return Reach("resistor body", "substrate tie", distance * layout.dbu, (where[0] * layout.dbu, where[1] * layout.dbu))
+    body = merged(layout, cell, kit, kit["layout"]["stack"]["resistor_body"])
+    return measure(layout, body, regions(layout, cell, kit)["substrate tie"], "resistor body", "substrate tie", step)
 
 
 def check(found, limit):
