@@ -1,6 +1,7 @@
 PYTHON ?= $(shell test -x build/venv/bin/python && echo build/venv/bin/python || echo python3)
 JOBS ?= $(shell nproc)
 KITS = ihp sky130
+space := $(subst ,, )
 kit_ihp = ihp-sg13g2
 kit_sky130 = sky130
 export PYTHONPATH := $(CURDIR)/src
@@ -47,9 +48,9 @@ doc/study_%.md: build/study/study_%.md
 test:
 	$(PYTHON) -m pytest -q
 
-# the study's .dc trip points against signoff's ramp
+# the study's .dc trip points against signoff's ramp, on the kits of KITS
 test-agreement:
-	$(PYTHON) -m pytest -q -x tests/test_hysteresis.py -k ramp_agrees_with_dc
+	$(PYTHON) -m pytest -q -x tests/test_hysteresis.py -k "ramp_agrees_with_dc and ($(subst $(space), or ,$(strip $(KITS))))"
 
 # pending is printed whether or not a step failed
 check: layout studies

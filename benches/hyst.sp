@@ -7,10 +7,12 @@
 vsupply vdd 0 {vdd}
 
 * ramp pair, each copy from its own operating point
-vup inup 0 pwl(0 0 1m {vdd})
+* each ramp runs at 3.3 V/ms, 1 mV a time step, through a window 150 mV past both limits of its trip point
+* (VH 1.75 to 2.4 V rising, VL 1.55 to 0.9 V falling), and in 20 us from its rail to the window and on
+vup inup 0 pwl(0 0 20u 1.6 308u 2.55 328u {vdd})
 xup inup outup vdd 0 schmitt
 cup outup 0 100f
-vdown indown 0 pwl(0 {vdd} 1m 0)
+vdown indown 0 pwl(0 {vdd} 20u 1.7 308u 0.75 328u 0)
 xdown indown outdown vdd 0 schmitt
 cdown outdown 0 100f
 
@@ -52,7 +54,7 @@ foreach attempt 1 2 3
     if $attempt = 3
       option trtol=1 maxord=1
     end
-    tran 0.3u 1m 0 0.3u
+    tran 0.3u 328u 0 0.3u
     set clean = 1
     let top = v(vdd)[0] + 0.5
     foreach node xup.a xup.m outup xdown.a xdown.m outdown
