@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B8), and of the review of the changes that the SKY130 cell made to the plan (S1 to S5).
+The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B8), of the review of the changes that the SKY130 cell made to the plan (S1 to S5), and of the review of the windowed ramp that fits both kits into the Schmitt trigger's CI share (W1 to W5).
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The findings below come from the design review of the plan, held before design w
    * - DR3
      - Signing off in both ``make`` and ``make check`` and counting too few runs put CI near 58 minutes on 2 cores before installs.
      - serious
-     - .ci/run builds the inputs of sign-off without signing off and then runs ``make check``, which runs ``signoff run`` once per kit. Bistable is in the hyst deck and delay in the tran deck, so each run loads the models once. Every stage prints its wall time.
-     - Each CI run's stage times. IHP alone on two cores: 504 s with C extraction (clean-clone run at commit 6ce6195), and 1028 s with R and C and ten faults (clean-clone run at commit b819d79: 703 s of rows, 296 s of faults). R and C make a hyst run 1.3 times and a tran run 1.6 times as long on one core. Both kits on two cores, clean-clone run at commit 1ab0104: 1993 s in all, of which 184 s for the two .dc studies, 53 s of pytest, 893 s for IHP (614 s of rows, 279 s of faults) and 851 s for SKY130 (rows only). The SKY130 faults are still to come, and both kits are then to be measured against the Schmitt share of 36 minutes.
+     - .ci/run builds the inputs of sign-off without signing off and then runs ``make check``, which runs ``signoff run`` once per kit. Bistable is in the hyst deck and delay in the tran deck, so each run loads the models once. Every stage prints its wall time. To fit the Schmitt share of 36 minutes with the faults of both kits, the ramps move slowly only through a window round each trip point's limits (W1), and the tran deck holds the ramp copies at their rails during the triangle run (W4).
+     - Each CI run's stage times. IHP alone on two cores: 504 s with C extraction (clean-clone run at commit 6ce6195), and 1028 s with R and C and ten faults (clean-clone run at commit b819d79: 703 s of rows, 296 s of faults). R and C make a hyst run 1.3 times and a tran run 1.6 times as long on one core. Both kits on two cores, clean-clone run at commit 1ab0104: 1993 s in all, of which 184 s for the two .dc studies, 53 s of pytest, 893 s for IHP (614 s of rows, 279 s of faults) and 851 s for SKY130 (rows only). The SKY130 faults then came, and the share of 36 minutes for both kits' sign-off with faults was met as follows. The plan's SKY130 model load of 4.4 to 5 s is not seen with signoff's model files: a sign-off deck cut down to one .op ran in 0.25 s, so the time is in the transients. Of the 330 runs a kit, 240 are mismatch samples of the hyst deck, 45 the hyst deck at the corners and 45 the tran deck, and each of the three width-row faults runs the hyst deck 45 times. The ramps now move slowly only through a window round each trip point's limits (W1), 328 us of ramp instead of 1 ms, and the tran deck holds the ramp copies at their rails during the triangle run (W4). On one core, at tt, 27 C, 3.3 V on the extracted netlists, a hyst run fell from 4.19 to 1.78 s on SKY130 and from 3.14 to 1.45 s on IHP, and a tran run from 9.46 to 7.92 s and from 6.99 to 5.98 s. The tran run is now most of the rest, in its 105 us triangle at 15 ns steps. Clean-clone run at commit de42ed8 on two cores, with every fault of both kits: 1416 s in all, of which 205 s for the two .dc studies, 42 s of pytest, 514 s for IHP (376 s of rows, 137 s of ten faults) and 642 s for SKY130 (457 s of rows, 185 s of nine faults). Both sign-offs took 1156 s (19.3 minutes) against the share of 36 minutes. No row, condition, sample or fault was dropped.
    * - DR4
      - signoff runs LVS with Magic and netgen only, while the specification asks for the kit's KLayout LVS deck on SG13G2.
      - normal
@@ -51,7 +51,7 @@ The findings below come from the design review of the plan, held before design w
      - A single ramp up and back still shows a width when its falling half is made rising, so the same-direction fault can pass.
      - normal
      - The ramp is two copies of the cell in one transient, one ramped up from 0 V and one down from VDD, each from its own operating point.
-     - IHP: the faults same_direction_ramps and same_direction_study (tests/faults/same_direction_sweeps.patch) make the downward ramp and the study's downward sweeps run upward, and must fail the width row and the study's agreement test. SKY130: the cell is built, the faults are not planted on it yet (rows paver:fault:* of signoff/pending).
+     - IHP: the faults same_direction_ramps and same_direction_study (tests/faults/same_direction_sweeps.patch) make the downward ramp and the study's downward sweeps run upward, and must fail the width row and the study's agreement test. SKY130: the same patch and the same two faults, in signoff/schmitt_sky130.toml. Both faults are caught on both kits in the clean-clone run at commit de42ed8 (width 0 V at all 45 conditions).
    * - DR9
      - VH centred at 2.075 V puts VL at 1.5515 V at fs, 125 C, 3.465 V, over its limit.
      - serious
@@ -162,3 +162,28 @@ The findings below come from the design review of the plan, held before design w
      - normal
      - The study's rail check is 50 mV, since no node of a dc solution lies past a rail. A check that each fine sweep crosses VDD/2 exactly once is not written.
      - tests/test_hysteresis.py::test_study_fails_a_node_past_the_rails, with node a 0.049 and 0.051 V past a rail. The single crossing is not covered.
+   * - W1
+     - To fit the CI share (DR3), each ramp of the hyst and tran decks moves at 3.3 V/ms (1 mV a 0.3 us step) only through a window 150 mV past both limits of its trip point, 1.6 to 2.55 V rising and 1.7 to 0.75 V falling, and covers the rest in 20 us on each side, so a ramp run lasts 328 us instead of 1 ms. One reviewer, given only the requirements, the plan and this change, ran both decks old and new at all 45 conditions on each kit's schematic. VH, VL and width moved by at most 0.87 mV, one input step, and gap_v did not move. The tran shifts moved by at most 0.86 mV and the delays by at most 0.024 ns. Every trip point lies at least 190 mV inside its window.
+     - sound
+     - None needed.
+     - tests/test_hysteresis.py::test_ramp_agrees_with_dc at its six conditions, within 2 mV of the plain .dc sweep.
+   * - W2
+     - The same review: a trip point outside its window is read on the fast part of the ramp. An ideal stand-in cell with trip points on both sides of every window edge read at most 8 mV off outside the window (VL 1.7319 V against 1.7242 V) and within 0.02 mV just inside (1.6007 V). The real cells on a plain 88 V/ms ramp with 0.3 us steps read VH 13 to 19 mV low and VL 8 to 23 mV high.
+     - sound
+     - None needed. The error is under 30 mV against the window's 150 mV margin, so an out-of-limit trip point cannot read as in-limit. A figure read outside its window is not a DC value, and the README says so.
+     - The review's runs. No test holds it.
+   * - W3
+     - The same review: a same-direction patch that keeps the old 1 ms upward ramp in the 328 us run never crosses VL, so the measure fails and the run is voided instead of failing the width row.
+     - normal
+     - tests/faults/same_direction_sweeps.patch was made again against the new decks. It gives the downward copy the upward copy's own ramp, and the width is then 0 V. The review's further fix, printing a width of 0 when a measure fails, is not taken, because a run whose measure fails is voided and fails its row in sign-off already, and only a planted fault needs the width row to catch it.
+     - The faults same_direction_ramps on both kits, caught in the clean-clone run at commit de42ed8.
+   * - W4
+     - The same review: in the tran deck the windowed ramps reach 1.88 V and 1.42 V by the end of the 105 us triangle run, so a ramp copy switches during it at 5 of the 45 SKY130 conditions (among them ff, 125 C, 3.465 V and sf, -40 C, 3.135 V). That run's rail check watches only the signal copy, so a runaway of a ramp copy there would go unseen.
+     - normal
+     - Before the triangle run the tran deck sets both ramp sources to constants at their starting rails (``alter @vup[pwl]``, ``alter @vdown[pwl]``). The review found the figures within 0.09 mV of the deck without it at four conditions.
+     - A run of the tran deck on the SKY130 extraction at ff, 125 C, 3.465 V with two added measures gave the largest v(inup) of the triangle run as 0 V and the smallest v(indown) as 3.465 V. No test holds it.
+   * - W5
+     - The same review: the window's edges are fixed voltages set for the 3.3 V limits. On a 1.8 V variant the upward ramp would drive the input to 2.55 V, above its rail.
+     - minor
+     - Open, for the 1.8 V variant (paver:variant:schmitt_1v8), whose limits will need windows of their own.
+     - Not covered.

@@ -51,43 +51,54 @@ signoff extracts each layout with Magic, wire resistance and capacitance both (`
 
 The worst figure of each row with capacitance alone and with R and C, from `signoff run signoff/schmitt_ihp.toml` on the tree of commit 94ed52d and from the same run with `parasitics = "c"` (spec rows only), is given below, with the same run on the tied layout of commit eb2ba81 (section Layout) in the last column.
 
-| Row | C only | R and C | Where | R and C, eb2ba81 |
-|---|---|---|---|---|
-| vh, lowest | 1.8822 V | 1.8822 V | fs, -40 C, 3.135 V | 1.8822 V |
-| vl, highest | 1.4044 V | 1.4047 V | sf, 125 C, 3.465 V | 1.4044 V |
-| width, smallest | 0.74045 V | 0.73776 V | ff, 125 C, 3.135 V | 0.73994 V |
-| vh_spread, sigma | 3.32 mV | 3.29 mV | tt, 3.3 V (27 C with C, -40 C with R and C) | 3.55 mV (125 C) |
-| delay_rise | 6.573 ns | 6.548 ns | ss, -40 C, 3.135 V | 6.622 ns |
-| delay_fall | 5.548 ns | 5.504 ns | ss, -40 C, 3.135 V | 5.585 ns |
-| tran_vh | 6.569 mV | 6.591 mV | 125 C, 3.465 V (fs with C, ss with R and C) | 6.435 mV (ss, -40 C, 3.465 V) |
-| tran_vl | 6.447 mV | 6.189 mV | ss, 125 C (3.3 V with C, 3.135 V with R and C) | 6.36 mV (ss, 125 C, 3.465 V) |
-| bistable | 3.1179 V | 3.1161 V | ff, 125 C, 3.135 V | 3.1169 V |
-| vh_low_3sigma | 1.8729 V | 1.8728 V | fs, -40 C, 3.135 V | 1.8727 V |
-| vl_high_3sigma | 1.4165 V | 1.4168 V | sf, 125 C, 3.465 V | 1.4146 V |
-| width_low_3sigma | 0.72328 V | 0.72206 V | ff, 125 C, 3.135 V | 0.72522 V |
-| bistable_samples | 3.2851 V | 3.2836 V | tt, 125 C, 3.3 V, sample 19 | 3.2843 V (sample 3) |
+| Row | C only | R and C | Where | R and C, eb2ba81 | R and C, de42ed8 |
+|---|---|---|---|---|---|
+| vh, lowest | 1.8822 V | 1.8822 V | fs, -40 C, 3.135 V | 1.8822 V | 1.8825 V |
+| vl, highest | 1.4044 V | 1.4047 V | sf, 125 C, 3.465 V | 1.4044 V | 1.4046 V |
+| width, smallest | 0.74045 V | 0.73776 V | ff, 125 C, 3.135 V | 0.73994 V | 0.73985 V |
+| vh_spread, sigma | 3.32 mV | 3.29 mV | tt, 3.3 V (27 C with C, -40 C with R and C) | 3.55 mV (125 C) | 3.58 mV (27 C) |
+| delay_rise | 6.573 ns | 6.548 ns | ss, -40 C, 3.135 V | 6.622 ns | 6.622 ns |
+| delay_fall | 5.548 ns | 5.504 ns | ss, -40 C, 3.135 V | 5.585 ns | 5.585 ns |
+| tran_vh | 6.569 mV | 6.591 mV | 125 C, 3.465 V (fs with C, ss with R and C) | 6.435 mV (ss, -40 C, 3.465 V) | 6.595 mV (ss, 125 C, 3.3 V) |
+| tran_vl | 6.447 mV | 6.189 mV | ss, 125 C (3.3 V with C, 3.135 V with R and C) | 6.36 mV (ss, 125 C, 3.465 V) | 6.264 mV (ss, 125 C, 3.3 V) |
+| bistable | 3.1179 V | 3.1161 V | ff, 125 C, 3.135 V | 3.1169 V | 3.1169 V |
+| vh_low_3sigma | 1.8729 V | 1.8728 V | fs, -40 C, 3.135 V | 1.8727 V | 1.8725 V |
+| vl_high_3sigma | 1.4165 V | 1.4168 V | sf, 125 C, 3.465 V | 1.4146 V | 1.4147 V |
+| width_low_3sigma | 0.72328 V | 0.72206 V | ff, 125 C, 3.135 V | 0.72522 V | 0.72484 V |
+| bistable_samples | 3.2851 V | 3.2836 V | tt, 125 C, 3.3 V, sample 19 | 3.2843 V (sample 3) | 3.2843 V (sample 3) |
 
-The ramp moves up to 1 mV a time step and the two runs take different steps, so a difference of about 1 mV in a trip point is of the order of the bench's resolution. The width at ff, 125 C, 3.135 V is 2.7 mV smaller with R and C.
+The last column is from `signoff run` in the clean-clone CI run at commit de42ed8, with the windowed ramps of section Benches. The ramp moves up to 1 mV a time step and the runs take different steps, so a difference of about 1 mV in a trip point is of the order of the bench's resolution. The width at ff, 125 C, 3.135 V is 2.7 mV smaller with R and C.
 
 Magic's SKY130 technology extracts the sheet resistance of every conductor, diffusion and poly included, and the R and C extraction of the SKY130 cell at commit 8452435 holds 58.87 fF and 275 resistors of wiring (signoff's figure schmitt.wiring_fF). Magic names the resistor units sky130_fd_pr__res_xhigh_po_1p41 with l = 13.5 um, the kit's wrapper of sky130_fd_pr__res_xhigh_po at w = 1.41 um, so the units simulate as drawn. The worst figure of each row from `signoff run signoff/schmitt_sky130.toml` on the tree of commit 8452435, against the same bench on the schematic where it was run (`signoff sim --schematic` on the same tree):
 
-| Row | Worst, R and C | Where | Margin | Schematic |
-|---|---|---|---|---|
-| vh, lowest | 1.7967 V | sf, -40 C, 3.135 V | 46.7 mV | 1.7967 V |
-| vl, highest | 1.5104 V | fs, 125 C, 3.465 V | 39.6 mV | 1.5083 V |
-| width, smallest | 0.73895 V | ff, 125 C, 3.135 V | 38.9 mV | 0.74103 V |
-| vh_spread, sigma | 5.22 mV | tt, 125 C, 3.3 V | 14.8 mV | 5.40 mV |
-| delay_rise | 7.607 ns | ss, 125 C, 3.135 V | 2.39 ns | 6.167 ns |
-| delay_fall | 6.033 ns | ss, 125 C, 3.135 V | 3.97 ns | 4.855 ns |
-| tran_vh | 8.53 mV | ss, 27 C, 3.135 V | 21.5 mV | 6.957 mV |
-| tran_vl | 7.959 mV | ss, 125 C, 3.465 V | 22.0 mV | 7.091 mV (3.3 V) |
-| bistable | 3.1110 V | ff, 125 C, 3.135 V | 0.311 V | 3.1151 V |
-| vh_low_3sigma | 1.7838 V | sf, -40 C, 3.135 V | 33.8 mV | 1.7830 V |
-| vl_high_3sigma | 1.5245 V | fs, 125 C, 3.465 V | 25.5 mV | 1.5206 V |
-| width_low_3sigma | 0.71976 V | ff, 125 C, 3.135 V | 19.8 mV | 0.72280 V |
-| bistable_samples | 3.2778 V | tt, 125 C, 3.3 V, sample 21 | 0.478 V | 3.2817 V (sample 30) |
+| Row | Worst, R and C | Where | Margin | Schematic | R and C, de42ed8 |
+|---|---|---|---|---|---|
+| vh, lowest | 1.7967 V | sf, -40 C, 3.135 V | 46.7 mV | 1.7967 V | 1.7965 V |
+| vl, highest | 1.5104 V | fs, 125 C, 3.465 V | 39.6 mV | 1.5083 V | 1.5104 V |
+| width, smallest | 0.73895 V | ff, 125 C, 3.135 V | 38.9 mV | 0.74103 V | 0.73891 V |
+| vh_spread, sigma | 5.22 mV | tt, 125 C, 3.3 V | 14.8 mV | 5.40 mV | 5.23 mV |
+| delay_rise | 7.607 ns | ss, 125 C, 3.135 V | 2.39 ns | 6.167 ns | 7.607 ns |
+| delay_fall | 6.033 ns | ss, 125 C, 3.135 V | 3.97 ns | 4.855 ns | 6.033 ns |
+| tran_vh | 8.53 mV | ss, 27 C, 3.135 V | 21.5 mV | 6.957 mV | 8.618 mV (ss, 125 C, 3.3 V) |
+| tran_vl | 7.959 mV | ss, 125 C, 3.465 V | 22.0 mV | 7.091 mV (3.3 V) | 7.899 mV |
+| bistable | 3.1110 V | ff, 125 C, 3.135 V | 0.311 V | 3.1151 V | 3.1110 V |
+| vh_low_3sigma | 1.7838 V | sf, -40 C, 3.135 V | 33.8 mV | 1.7830 V | 1.7837 V |
+| vl_high_3sigma | 1.5245 V | fs, 125 C, 3.465 V | 25.5 mV | 1.5206 V | 1.5244 V |
+| width_low_3sigma | 0.71976 V | ff, 125 C, 3.135 V | 19.8 mV | 0.72280 V | 0.71987 V |
+| bistable_samples | 3.2778 V | tt, 125 C, 3.3 V, sample 21 | 0.478 V | 3.2817 V (sample 30) | 3.2778 V (sample 21) |
 
-The schematic column comes from `signoff sim signoff/schmitt_sky130.toml hyst --schematic --samples 40` and `signoff sim signoff/schmitt_sky130.toml tran --schematic` on the tree of commit 5e5c94b. The delays grow by about a quarter with R and C.
+The last column is from `signoff run` in the clean-clone CI run at commit de42ed8, with the windowed ramps of section Benches, in which 2 of the 330 runs needed a second attempt (hyst at sf, -40 C, 3.135 V, sample 29, and tran at ss, 27 C, 3.465 V) and none a third. The schematic column comes from `signoff sim signoff/schmitt_sky130.toml hyst --schematic --samples 40` and `signoff sim signoff/schmitt_sky130.toml tran --schematic` on the tree of commit 5e5c94b. The delays grow by about a quarter with R and C.
+
+## Benches
+
+Both kits share the sign-off decks in benches/. signoff runs each deck on the extracted netlist at every corner, temperature and supply of a row, and on each mismatch sample.
+
+| Deck | Figures | Method |
+|---|---|---|
+| hyst.sp | vh, vl, width, gap_v | Two copies of the cell in one transient, one ramped up from 0 V and one down from VDD, each from its own operating point. A trip point is the input where out crosses VDD/2. Then two more copies at vin = 1.65 V in one .op, with nodesets at the low and the high state, and gap_v is the difference of their outputs. |
+| tran.sp | vh_shift_mv, vl_shift_mv, rise_ns, fall_ns | The same ramp pair for the DC reference, then 1 ns edges from rail to rail and a 10 kHz triangle at 15 ns steps (1 mV of the triangle), with the ramp copies held at their starting rails. |
+
+Each ramp moves at 3.3 V/ms, 1 mV a 0.3 us time step, through a window 150 mV past both limits of its trip point (1.6 to 2.55 V rising, 1.7 to 0.75 V falling), and covers the rest in 20 us on each side, so a ramp run lasts 328 us. A trip point outside its window is read to within about 25 mV. That is no DC value, but it cannot bring an out-of-limit trip point inside the limits. Each transient runs again, at most twice, when a node leaves the rails (see Status).
 
 ## Use
 
@@ -98,7 +109,7 @@ On a fresh machine, from the repository's root:
 
 `.ci/run` installs the Debian and Python packages that these need (Python packages go into a virtual environment under build/), builds the layouts and the .dc studies, and runs `make check` with an empty HOME. signoff compares each committed study in doc/ with the one just built. It prints the wall time of each stage.
 
-On a clean clone held to two cores of an 8-core machine (`taskset -c 0,1`), with an empty HOME and nothing else running, the run of 2026-12-25 at commit 1ab0104 took 1993 s: 12 s of installs and layouts, 184 s for the two .dc studies, 53 s of pytest, 893 s for schmitt_ihp (614 s of specification rows and 279 s of its ten planted faults) and 851 s for schmitt_sky130 (its rows; its faults are not planted yet). That is 33 minutes of the 50-minute budget. Earlier IHP-only runs at commit b819d79 took 1028 s with R and C (703 s of rows, 296 s of faults) and at commit 6ce6195 504 s with C only. On one core, one run of each deck at tt, 27 C, 3.3 V on the IHP extractions of commit 94ed52d takes 2.9 s (hyst) and 7.6 s (tran) with R and C, against 2.25 s and 4.8 s with C only. On four cores the SKY130 sign-off took 7.5 minutes and 29 CPU minutes (commit 8452435).
+On a clean clone held to two cores of an 8-core machine (`taskset -c 0,1`), with an empty HOME and nothing else on those cores, the run of 2026-12-25 at commit de42ed8 took 1416 s: 13 s of installs and layouts, 205 s for the two .dc studies, 42 s of pytest, 514 s for schmitt_ihp (376 s of specification rows and 137 s of its ten planted faults) and 642 s for schmitt_sky130 (457 s of rows and 185 s of its nine faults). That is 24 minutes of the 50-minute budget, and the two sign-offs take 19.3 of the 36 minutes that the plan gives the Schmitt trigger. The run at commit 1ab0104, with the 1 ms ramps and without the SKY130 faults, took 1993 s (893 s for schmitt_ihp and 851 s for schmitt_sky130). On one core, one run at tt, 27 C, 3.3 V on the extracted netlists takes 1.78 s (hyst) and 7.92 s (tran) on SKY130 and 1.45 s and 5.98 s on IHP, against 4.19, 9.46, 3.14 and 6.99 s with the 1 ms ramps. doc/design_review.rst (DR3) gives the accounting.
 
 Other targets:
 
@@ -116,7 +127,7 @@ Everything under build/ is generated and never committed.
 
 ## Status
 
-Both cells are drawn, and signoff runs DRC (the kit's KLayout deck, and on SKY130 also Magic's full rules), LVS, extraction and every row on each. Ten planted faults (tests/faults) are run by signoff on every IHP sign-off, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), an end dummy deleted and both dummies tied to out (the centroid check, `make centroid`), and the tie rows between the nfets and the pfets removed (`make ties`). The faults are not planted on SKY130 yet. The generator refuses any w or l outside the limits of the kit description (src/paver/kits/*.toml) before it draws anything. The device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
+Both cells are drawn, and signoff runs DRC (the kit's KLayout deck, and on SKY130 also Magic's full rules), LVS, extraction and every row on each. Planted faults (tests/faults) are run by signoff on every sign-off, ten on IHP and nine on SKY130, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), an end dummy deleted and both dummies tied to out (the centroid check, `make centroid`), and on IHP the tie rows between the nfets and the pfets removed (`make ties`). One patch serves both kits except for the poly space. On IHP the second nfet of INV1 moves 0.7 um towards the first. On SKY130 the project's transistor primitive draws each gate head in two halves with a 0.07 um slit between them (poly.2 asks for 0.21 um). The tie rows are not a SKY130 fault, because without them the cell still meets the kit's 15 um reach (13.60 um from pfet diffusion to a well tie). tests/test_faults.py builds each layout fault in a copy of the generator and finds it in the GDS: the short, the open, the narrowed space, the missing or retied dummies and the missing tie rows. The generator refuses any w or l outside the limits of the kit description (src/paver/kits/*.toml) before it draws anything. The device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
 
 The sizes in cells/schmitt_ihp.spice and cells/schmitt_sky130.spice are first cuts, chosen from ngspice runs of candidate sizings before the sizing tool exists. The sweeps that confirm them are in doc/study_ihp.md and doc/study_sky130.md, written by `make study`.
 
