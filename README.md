@@ -69,6 +69,8 @@ The worst figure of each row with capacitance alone and with R and C, from `sign
 
 The last column is from `signoff run` in the clean-clone CI run at commit de42ed8, with the windowed ramps of section Benches. The ramp moves up to 1 mV a time step and the runs take different steps, so a difference of about 1 mV in a trip point is of the order of the bench's resolution. The width at ff, 125 C, 3.135 V is 2.7 mV smaller with R and C.
 
+The IHP extraction does not repeat exactly. The two clean-clone CI runs at commits de42ed8 and 7fa50d0 and a third run of the same tree extracted identical layouts into the same 139 wiring resistors with the same values on each net, but the nodes of the resistor meshes were named differently and the device terminals attached to differently named nodes. Whether the three networks are the same was not checked. At the same condition the IHP figures of the two CI runs differ by up to 0.84 mV in a trip point and 0.99 mV in the width, about one step of the ramp, by up to 1.16 mV in a triangle shift (tran_vl at fs, 27 C, 3.465 V, 5.46 and 4.30 mV), by 1 ps in a delay and by 0.06 mV in the VH sigma. The SKY130 extraction was the same file in all three runs.
+
 Magic's SKY130 technology extracts the sheet resistance of every conductor, diffusion and poly included, and the R and C extraction of the SKY130 cell at commit 8452435 holds 58.87 fF and 275 resistors of wiring (signoff's figure schmitt.wiring_fF). Magic names the resistor units sky130_fd_pr__res_xhigh_po_1p41 with l = 13.5 um, the kit's wrapper of sky130_fd_pr__res_xhigh_po at w = 1.41 um, so the units simulate as drawn. The worst figure of each row from `signoff run signoff/schmitt_sky130.toml` on the tree of commit 8452435, against the same bench on the schematic where it was run (`signoff sim --schematic` on the same tree):
 
 | Row | Worst, R and C | Where | Margin | Schematic | R and C, de42ed8 |
