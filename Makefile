@@ -6,9 +6,9 @@ kit_ihp = ihp-sg13g2
 kit_sky130 = sky130
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout centroid ties cuts signoff studies study check test test-agreement pending clean
+.PHONY: all layout centroid ties cuts signoff studies study tables table-report bench-tables check test test-agreement pending clean
 
-all: layout studies signoff
+all: tables layout studies signoff
 
 layout: $(foreach kit,$(KITS),build/gds/schmitt_$(kit).gds)
 
@@ -45,6 +45,26 @@ study: $(foreach kit,$(KITS),doc/study_$(kit).md)
 doc/study_%.md: build/study/study_%.md
 	cp $< $@
 
+# device tables of both kits' transistors and resistor units, and their report; signoff compares the committed
+# report in doc/ with the one just built
+tables: build/tables/device_tables.rst
+
+build/tables/device_tables.rst: src/paver/tables.py src/paver/units.py src/paver/spice.py $(wildcard src/paver/kits/*.toml) \
+		$(wildcard cells/*.spice)
+	@mkdir -p $(@D)
+	$(PYTHON) -m paver.tables build --folder build/tables --workers $(JOBS)
+	$(PYTHON) -m paver.tables report --folder build/tables --workers $(JOBS) > $@.new
+	mv $@.new $@
+
+table-report: doc/device_tables.rst
+
+doc/device_tables.rst: build/tables/device_tables.rst
+	cp $< $@
+
+# time to build every table with every core, and look-ups a second against one ngspice .op
+bench-tables:
+	$(PYTHON) -m paver.tables bench --folder build/tables/bench --workers $(JOBS)
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -53,7 +73,7 @@ test-agreement:
 	$(PYTHON) -m pytest -q -x tests/test_hysteresis.py -k "ramp_agrees_with_dc and ($(subst $(space), or ,$(strip $(KITS))))"
 
 # pending is printed whether or not a step failed
-check: layout studies
+check: tables layout studies
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	for kit in $(KITS); do \
@@ -68,4 +88,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/signoff build/extracted
+	rm -rf build/gds build/signoff build/extracted build/tables

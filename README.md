@@ -91,6 +91,21 @@ Magic's SKY130 technology extracts the sheet resistance of every conductor, diff
 
 The last column is from `signoff run` in the clean-clone CI run at commit de42ed8, with the windowed ramps of section Benches, in which 2 of the 330 runs needed a second attempt (hyst at sf, -40 C, 3.135 V, sample 29, and tran at ss, 27 C, 3.465 V) and none a third. The schematic column comes from `signoff sim signoff/schmitt_sky130.toml hyst --schematic --samples 40` and `signoff sim signoff/schmitt_sky130.toml tran --schematic` on the tree of commit 5e5c94b. The delays grow by about a quarter with R and C.
 
+## Device tables
+
+paver.tables sweeps each 3.3 V transistor of both kits (nfet_g5v0d10v5 and pfet_g5v0d10v5, sg13_hv_nmos and sg13_hv_pmos) at every corner and at -40, 27 and 125 C. One finger 2 um wide is swept at each length from the kit's shortest to 8 um, over VGS in 25 mV steps and VDS in 50 mV steps from 0 to 3.3 V, with source and body at 0 V. ID, gm, gds, the model's Vth and the gate capacitance are stored in build/tables, and `Table.at` interpolates them and the derived ID/W, gm/ID, gm/gds and fT linearly in L, VGS and VDS. `Table.at_gm_id` reads any of them at a given gm/ID on the strong-inversion side of its peak. A look-up past the grid fails. The SKY130 runs load the models as signoff does, with `.option wnflag=1` and spe mode (DR6). paver.units measures the cell's resistor unit (value with 0.1 V across it, sheet and head resistance from three lengths, change from 0.1 to 3.3 V across it) at the same conditions, and the mismatch sigma of one unit and of R1 / R2 from 100 seeded samples at tt, 27 C. doc/device_tables.rst holds the figures at one reference bias.
+
+| Figure at tt, 27 C | SKY130 | IHP SG13G2 |
+|---|---|---|
+| unit value | 19.989 kOhm | 19.998 kOhm |
+| sheet, head | 2082.7 Ohm/sq, 24.2 Ohm | 1416.7 Ohm/sq, 40.0 Ohm |
+| change from 0.1 to 3.3 V | -0.64% | +0.002% |
+| mismatch sigma, unit and R1 / R2 | 1.04%, 1.20% | 0.67%, 0.77% |
+
+tests/test_tables.py holds the model's Vth to the extrapolation at the largest gm (VDS 50 mV) within 0.1 V, and gm and gds to central differences of ID from a second sweep within 1% and 2%. tests/test_units.py holds the sheet, head and unit value to a hand calculation from each kit's model file within 2%. In ngspice the body of sky130_fd_pr__res_xhigh_po does not follow its temperature coefficient. Its value is an expression of the voltage across it, and ngspice drops tc1 and tc2 of such a resistor, so the unit moves by 0.1% from -40 to 125 C, where the model file gives -33%. The same holds in signoff's runs. The trigger's trip points rest on the ratio of equal units, which no common coefficient moves, but a bias current set by one resistor (the op-amps' reference) would see none of it. The test of this case is a listed expected failure. IHP's mismatch library draws its factors with a mean of 1 rather than 0, so the IHP samples average 0.6% above the nominal value, and the sigmas are not affected.
+
+On this machine `make bench-tables` built the 60 tables of both kits in 8.7 s on 8 workers, and a look-up took 0.12 ms (8500 a second), against 0.15 s (SKY130) and 0.05 s (IHP) for one ngspice .op of the same device, model load included (run of 2026-12-25 on the tree of this section).
+
 ## Benches
 
 Both kits share the sign-off decks in benches/. signoff runs each deck on the extracted netlist at every corner, temperature and supply of a row, and on each mismatch sample.
@@ -122,6 +137,9 @@ Other targets:
 | `make centroid`, `make ties`, `make cuts` | the array's matching, the tie distances and the second cuts, checked in both GDS files |
 | `make test-agreement` | the study's .dc trip points against signoff's ramp at tt on both kits, and on SKY130 also at sf, fs, ss and ff |
 | `make study` | doc/study_ihp.md and doc/study_sky130.md, the .dc study at every condition and the mismatch spread at the binding conditions (outside CI) |
+| `make tables` | build/tables: the transistor tables and the resistor unit figures of both kits, and their report |
+| `make table-report` | doc/device_tables.rst, the report of the tables (signoff compares it with the one just built) |
+| `make bench-tables` | time to build every table with every core, and look-ups a second against one ngspice .op |
 | `make test` | pytest alone |
 | `make pending` | prints signoff/pending |
 
@@ -129,7 +147,7 @@ Everything under build/ is generated and never committed.
 
 ## Status
 
-Both cells are drawn, and signoff runs DRC (the kit's KLayout deck, and on SKY130 also Magic's full rules), LVS, extraction and every row on each. Planted faults (tests/faults) are run by signoff on every sign-off, ten on IHP and nine on SKY130, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), an end dummy deleted and both dummies tied to out (the centroid check, `make centroid`), and on IHP the tie rows between the nfets and the pfets removed (`make ties`). One patch serves both kits except for the poly space. On IHP the second nfet of INV1 moves 0.7 um towards the first. On SKY130 the project's transistor primitive draws each gate head in two halves with a 0.07 um slit between them (poly.2 asks for 0.21 um). The tie rows are not a SKY130 fault, because without them the cell still meets the kit's 15 um reach (13.60 um from pfet diffusion to a well tie). tests/test_faults.py builds each layout fault in a copy of the generator and finds it in the GDS: the short, the open, the narrowed space, the missing or retied dummies and the missing tie rows. The generator refuses any w or l outside the limits of the kit description (src/paver/kits/*.toml) before it draws anything. The device tables, the sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
+Both cells are drawn, and signoff runs DRC (the kit's KLayout deck, and on SKY130 also Magic's full rules), LVS, extraction and every row on each. Planted faults (tests/faults) are run by signoff on every sign-off, ten on IHP and nine on SKY130, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), an end dummy deleted and both dummies tied to out (the centroid check, `make centroid`), and on IHP the tie rows between the nfets and the pfets removed (`make ties`). One patch serves both kits except for the poly space. On IHP the second nfet of INV1 moves 0.7 um towards the first. On SKY130 the project's transistor primitive draws each gate head in two halves with a 0.07 um slit between them (poly.2 asks for 0.21 um). The tie rows are not a SKY130 fault, because without them the cell still meets the kit's 15 um reach (13.60 um from pfet diffusion to a well tie). tests/test_faults.py builds each layout fault in a copy of the generator and finds it in the GDS: the short, the open, the narrowed space, the missing or retied dummies and the missing tie rows. The generator refuses any w or l outside the limits of the kit description (src/paver/kits/*.toml) before it draws anything. The sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
 
 The sizes in cells/schmitt_ihp.spice and cells/schmitt_sky130.spice are first cuts, chosen from ngspice runs of candidate sizings before the sizing tool exists. The sweeps that confirm them are in doc/study_ihp.md and doc/study_sky130.md, written by `make study`.
 
