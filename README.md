@@ -121,12 +121,12 @@ Each ramp moves at 3.3 V/ms, 1 mV a 0.3 us time step, through a window 150 mV pa
 
 On a fresh machine, from the repository's root:
 
-    make          # layouts and studies, then sign-off of each kit
+    make          # device tables, layouts and studies, then sign-off of each kit
     make check    # pytest, then signoff run for each kit, then signoff/pending
 
-`.ci/run` installs the Debian and Python packages that these need (Python packages go into a virtual environment under build/), builds the layouts and the .dc studies, and runs `make check` with an empty HOME. signoff compares each committed study in doc/ with the one just built. It prints the wall time of each stage.
+`.ci/run` installs the Debian and Python packages that these need (Python packages go into a virtual environment under build/), builds the device tables, the layouts and the .dc studies, and runs `make check` with an empty HOME. signoff compares each committed study and the device table report in doc/ with the ones just built. It prints the wall time of each stage.
 
-On a clean clone held to two cores of an 8-core machine (`taskset -c 0,1`), with an empty HOME and nothing else on those cores, the run of 2026-12-25 at commit de42ed8 took 1416 s: 13 s of installs and layouts, 205 s for the two .dc studies, 42 s of pytest, 514 s for schmitt_ihp (376 s of specification rows and 137 s of its ten planted faults) and 642 s for schmitt_sky130 (457 s of rows and 185 s of its nine faults). That is 24 minutes of the 50-minute budget, and the two sign-offs take 19.3 of the 36 minutes that the plan gives the Schmitt trigger. The run at commit 1ab0104, with the 1 ms ramps and without the SKY130 faults, took 1993 s (893 s for schmitt_ihp and 851 s for schmitt_sky130). On one core, one run at tt, 27 C, 3.3 V on the extracted netlists takes 1.78 s (hyst) and 7.92 s (tran) on SKY130 and 1.45 s and 5.98 s on IHP, against 4.19, 9.46, 3.14 and 6.99 s with the 1 ms ramps. doc/design_review.rst (DR3) gives the accounting.
+On a clean clone held to two cores of an 8-core machine (`taskset -c 0,1`), with an empty HOME and nothing else on those cores, the run of 2026-12-25 at commit de42ed8 took 1416 s: 13 s of installs and layouts, 205 s for the two .dc studies, 42 s of pytest, 514 s for schmitt_ihp (376 s of specification rows and 137 s of its ten planted faults) and 642 s for schmitt_sky130 (457 s of rows and 185 s of its nine faults). That is 24 minutes of the 50-minute budget, and the two sign-offs take 19.3 of the 36 minutes that the plan gives the Schmitt trigger. The run at commit 638fb92, which adds the device tables, took 1491 s: 13 s of installs and layouts, 47 s for the tables of both kits, 186 s for the studies, 55 s of pytest, 507 s for schmitt_ihp (361 s of rows, 145 s of faults) and 682 s for schmitt_sky130 (486 s of rows, 195 s of faults). The run at commit 1ab0104, with the 1 ms ramps and without the SKY130 faults, took 1993 s (893 s for schmitt_ihp and 851 s for schmitt_sky130). On one core, one run at tt, 27 C, 3.3 V on the extracted netlists takes 1.78 s (hyst) and 7.92 s (tran) on SKY130 and 1.45 s and 5.98 s on IHP, against 4.19, 9.46, 3.14 and 6.99 s with the 1 ms ramps. doc/design_review.rst (DR3) gives the accounting.
 
 Other targets:
 
