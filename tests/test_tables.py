@@ -125,3 +125,9 @@ def test_garbled_sweep_output_fails(folder, tmp_path):
         tables.read_table(tmp_path / "nan.txt", kit, "nfet")
     with pytest.raises(tables.TableError, match="missing"):
         tables.read_table(tmp_path / "none.txt", kit, "nfet")
+    for column in ("v(g)", "i(vs3)"):
+        names = lines[0].split()
+        (tmp_path / "renamed.txt").write_text("\n".join([lines[0].replace(column, "other", 1)] + lines[1:]))
+        with pytest.raises(tables.TableError, match="has no column"):
+            tables.read_table(tmp_path / "renamed.txt", kit, "nfet")
+        assert column in names

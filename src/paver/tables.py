@@ -77,6 +77,9 @@ def read_table(path, kit, kind):
     if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise TableError(f"{path} has {data.shape[1]} columns for {len(names)} names, or a value that is not a number")
     columns = dict(zip(names, np.abs(data.T)))
+    for name in ("v(g)", "v(d)"):
+        if name not in columns:
+            raise TableError(f"{path} has no column {name}")
     vgs, vds = grid(VGS_STEP), grid(VDS_STEP)
     shape = (len(vds), len(vgs))
     if data.shape[0] != vgs.size * vds.size:
@@ -87,9 +90,8 @@ def read_table(path, kit, kind):
     model = kit["devices"][kind]
     found = {name: [] for name in MEASURED}
     for index, _ in enumerate(lengths(kit, kind)):
-        found["id"].append(columns[f"i(vs{index})"].reshape(shape))
-        for name in MEASURED[1:]:
-            key = f"{internal(kit, f'xm{index}', model)}[{name}]"
+        keys = [f"i(vs{index})"] + [f"{internal(kit, f'xm{index}', model)}[{name}]" for name in MEASURED[1:]]
+        for name, key in zip(MEASURED, keys):
             if key not in columns:
                 raise TableError(f"{path} has no column {key}")
             found[name].append(columns[key].reshape(shape))
