@@ -104,7 +104,7 @@ paver.tables sweeps each 3.3 V transistor of both kits (nfet_g5v0d10v5 and pfet_
 
 tests/test_tables.py holds the model's Vth to the extrapolation at the largest gm (VDS 50 mV) within 0.1 V, and gm and gds to central differences of ID from a second sweep within 1% and 2%. tests/test_units.py holds the sheet, head and unit value to a hand calculation from each kit's model file within 2%. In ngspice the body of sky130_fd_pr__res_xhigh_po does not follow its temperature coefficient. Its value is an expression of the voltage across it, and ngspice drops tc1 and tc2 of such a resistor, so the unit moves by 0.1% from -40 to 125 C, where the model file gives -33%. The same holds in signoff's runs. The trigger's trip points rest on the ratio of equal units, which no common coefficient moves, but a bias current set by one resistor (the op-amps' reference) would see none of it. The test of this case is a listed expected failure. IHP's mismatch library draws its factors with a mean of 1 rather than 0, so the IHP samples average 0.6% above the nominal value, and the sigmas are not affected.
 
-On this machine `make bench-tables` built the 60 tables of both kits in 8.7 s on 8 workers, and a look-up took 0.12 ms (8500 a second), against 0.15 s (SKY130) and 0.05 s (IHP) for one ngspice .op of the same device, model load included (run of 2026-12-25 on the tree of this section).
+On this machine `make bench-tables` on the tree of commit 3c08c63 built the 60 tables of both kits in 9.4 s on 8 workers, and a look-up took 0.12 to 0.13 ms (8000 a second), against 0.16 s (SKY130) and 0.05 s (IHP) for one ngspice .op of the same device, model load included.
 
 ## Benches
 
