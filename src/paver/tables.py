@@ -170,7 +170,10 @@ class Table:
 
     def vgs_at_gm_id(self, gm_id, l, vds):
         """The VGS above the peak of gm/ID where gm/ID falls to the value asked for."""
-        curve = np.array([self.at("gm_id", l, vgs, vds) for vgs in self.vgs])
+        self.at("gm_id", l, self.vgs[0], vds)
+        l, vds = min(max(l, self.l[0]), self.l[-1]), min(max(vds, self.vds[0]), self.vds[-1])
+        points = np.column_stack([np.full(self.vgs.size, l), np.full(self.vgs.size, vds), self.vgs])
+        curve = self.interpolators["gm_id"](points)
         peak = int(np.argmax(curve))
         falling, biases = curve[peak:][::-1], self.vgs[peak:][::-1]
         if not falling[0] <= gm_id <= falling[-1]:

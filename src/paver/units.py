@@ -2,11 +2,11 @@
 
 import concurrent.futures
 import math
-import re
 import statistics
 from pathlib import Path
 
 from . import kits, spice
+from .layout import LayoutError, resistor_array, schmitt
 
 TEMPS = (-40, 27, 125)
 SMALL = 0.1
@@ -14,7 +14,6 @@ VOLTAGES = (0.1, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.3)
 STRETCH = (1, 2, 4)
 STRING = 4
 VDD = 3.3
-SIZE = re.compile(r"\b([wl])=([0-9.e+-]+)(u?)(?=\s|$)")
 
 
 class UnitError(Exception):
@@ -223,18 +222,11 @@ def figures(kit, folder, w, l, processes=spice.PROCESSES, temps=TEMPS, samples=1
 def unit_size(kit, cell):
     """The w and l in um of the resistor units of a cell netlist, which must all be the same size."""
     kit = resolve(kit)
-    device = kit["devices"]["resistor"]
-    unit = "" if kit["layout"].get("length_unit") == 1.0 else "u"
-    sizes = set()
-    for line in Path(cell).read_text().lower().splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("x") or device not in words:
-            continue
-        found = {name: number for name, number, suffix in SIZE.findall(line) if suffix == unit}
-        try:
-            sizes.add((float(found["w"]), float(found["l"])))
-        except (KeyError, ValueError):
-            raise UnitError(f"{cell}: {line.strip()!r} has no w and l in um") from None
-    if len(sizes) != 1:
-        raise UnitError(f"{cell}: {len(sizes)} sizes of {device} units, not one")
-    return sizes.pop()
+    try:
+        circuit = schmitt.parse(cell, kit)
+        resistors = [element for element in circuit.elements if element.model == kit["devices"]["resistor"]]
+        if not resistors:
+            raise UnitError(f"{cell}: no {kit['devices']['resistor']} units")
+        return resistor_array.check_equal(resistors)
+    except (schmitt.SchematicError, LayoutError) as error:
+        raise UnitError(f"{cell}: {error}") from None
