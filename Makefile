@@ -6,9 +6,9 @@ kit_ihp = ihp-sg13g2
 kit_sky130 = sky130
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout centroid ties cuts signoff studies study tables table-report bench-tables check test test-agreement pending clean
+.PHONY: all layout centroid ties cuts signoff studies study tables table-report bench-tables cells sizing window check test test-agreement test-prediction predict-bench pending clean
 
-all: tables layout studies signoff
+all: tables cells layout studies signoff
 
 layout: $(foreach kit,$(KITS),build/gds/schmitt_$(kit).gds)
 
@@ -52,6 +52,7 @@ tables: build/tables/device_tables.rst
 build/tables/device_tables.rst: src/paver/tables.py src/paver/units.py src/paver/spice.py $(wildcard src/paver/kits/*.toml) \
 		$(wildcard cells/*.spice)
 	@mkdir -p $(@D)
+	rm -rf build/tables/*/resistors
 	$(PYTHON) -m paver.tables build --folder build/tables --workers $(JOBS)
 	$(PYTHON) -m paver.tables report --folder build/tables --workers $(JOBS) > $@.new
 	mv $@.new $@
@@ -65,6 +66,25 @@ doc/device_tables.rst: build/tables/device_tables.rst
 bench-tables:
 	$(PYTHON) -m paver.tables bench --folder build/tables/bench --workers $(JOBS)
 
+# the cell netlists and sizing reports that the sizing tool writes from the device tables; signoff compares the
+# committed copies in cells/ and doc/ with the ones just built
+cells: $(foreach kit,$(KITS),build/cells/schmitt_$(kit).spice)
+
+build/cells/schmitt_%.spice: build/tables/device_tables.rst signoff/schmitt_%.limits.toml src/paver/schmitt.py \
+		src/paver/hysteresis.py src/paver/units.py src/paver/tables.py src/paver/spice.py src/paver/kits.py \
+		src/paver/layout/schmitt.py src/paver/kits/$$(kit_$$*).toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m paver size --kit $(kit_$*) --netlist $@.new --report build/cells/sizing_$*.md --workers $(JOBS) \
+		--folder build/sizing/$* > /dev/null
+	mv $@.new $@
+
+sizing: cells
+	$(foreach kit,$(KITS),cp build/cells/schmitt_$(kit).spice cells/schmitt_$(kit).spice && cp build/cells/sizing_$(kit).md doc/sizing_$(kit).md &&) true
+
+# the tool's own window test: the trip points it predicts for each cell netlist at every condition
+window:
+	$(foreach kit,$(KITS),$(PYTHON) -m paver window --kit $(kit_$(kit)) --cell cells/schmitt_$(kit).spice --workers $(JOBS) &&) true
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -72,8 +92,16 @@ test:
 test-agreement:
 	$(PYTHON) -m pytest -q -x tests/test_hysteresis.py -k "ramp_agrees_with_dc and ($(subst $(space), or ,$(strip $(KITS))))"
 
+# the predict bench, which signoff runs with its SIGNOFF_ variables set
+predict-bench:
+	@$(PYTHON) -m paver.predict --kit $(KIT)
+
+# the prediction tests, on the kits of KITS
+test-prediction:
+	$(PYTHON) -m pytest -q tests/test_schmitt.py -k "reference or (prediction and ($(subst $(space), or ,$(strip $(KITS)))))"
+
 # pending is printed whether or not a step failed
-check: tables layout studies
+check: tables cells layout studies
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	for kit in $(KITS); do \
@@ -88,4 +116,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/gds build/signoff build/extracted build/tables
+	rm -rf build/gds build/signoff build/extracted build/tables build/cells build/sizing

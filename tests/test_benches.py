@@ -55,17 +55,17 @@ def test_tran_shift_of_a_slow_cell(tmp_path):
 
 
 def test_ramp_pair_runs_again_after_a_runaway(tmp_path):
-    # sample 10186 at tt, -40 C, 3.3 V (from `signoff sim --seed 1 --samples 300` on the schematic) ran away in
-    # its first attempt: node a of the downward copy reached -46.9 V (sample 10037 did so on the 1 ms ramp of
-    # commit 0cfd6cc, and no longer does on the windowed ramp)
+    # sample 10100 at tt, -40 C, 3.3 V ran away in its first attempt on the tool-sized schematic: node a of the
+    # upward copy reached -44.3 V (found by running seeds 10001 to 10300 through this deck; samples 10037 and 10186
+    # did so on the first-cut cell and no longer do)
     from test_devices import SIGNOFF_START, signoff_kit
 
     kit = kits.load("sky130")
     text = (ROOT / "benches/hyst.sp").read_text().split("\n", 1)[1]
     body = f".include {ROOT / 'cells/schmitt_sky130.spice'}\n{text}"
-    log = spice.run(signoff_kit(kit), spice.Corner("tt", -40, 3.3), body, tmp_path, seed=10186,
+    log = spice.run(signoff_kit(kit), spice.Corner("tt", -40, 3.3), body, tmp_path, seed=10100,
                     start="\n".join(SIGNOFF_START) + "\n")
-    assert "ramp pair attempt 1: node xdown.a leaves the rails" in log
+    assert "ramp pair attempt 1: node xup.a leaves the rails" in log
     assert "attempt 2" not in log
     found = spice.values(log)
-    assert found["vh"] == pytest.approx(1.9958, abs=0.001) and found["vl"] == pytest.approx(1.1921, abs=0.001)
+    assert found["vh"] == pytest.approx(1.9957, abs=0.001) and found["vl"] == pytest.approx(1.1875, abs=0.001)

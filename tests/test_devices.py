@@ -15,13 +15,15 @@ SIGNOFF_START = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "se
 
 # name: kit device, instance size
 DEVICES = {
-    "nfet_inv1": ("nfet", "w=1 l=4"),
+    "nfet_inv1": ("nfet", "w=1 l=3.5"),
     "nfet_inv2": ("nfet", "w=3 l=0.5"),
     "nfet_fingers": ("nfet", "w=2 l=0.5 nf=2"),
-    "pfet_inv1": ("pfet", "w=1.5 l=4"),
+    "pfet_inv1": ("pfet", "w=1.5 l=3.5"),
     "pfet_inv2": ("pfet", "w=7.5 l=0.5"),
     "pfet_fingers": ("pfet", "w=2 l=0.5 nf=2"),
-    "resistor": ("resistor", "w=1.41 l=13.5"),
+    "resistor": ("resistor", "w=1.41 l=13.505"),
+    # the first-cut INV1 nfet, on the edge of two model bins
+    "nfet_edge": ("nfet", "w=1 l=4"),
 }
 
 # gate and drain voltages of the transistors, pfets mirrored; voltage across the resistor unit
@@ -111,7 +113,7 @@ def test_plain_mode_takes_the_bin_below(measured, tmp_path):
     plain = dict(kit, models=dict(kit["models"], init=[]))
     signed_off, _ = measured("ff", 27)
     found = spice.values(spice.run(plain, spice.Corner("ff", 27, 3.3), deck(kit), tmp_path))
-    assert found["current_nfet_inv1_0"] / signed_off["current_nfet_inv1_0"] - 1 == pytest.approx(-0.0209, abs=0.001)
+    assert found["current_nfet_edge_0"] / signed_off["current_nfet_edge_0"] - 1 == pytest.approx(-0.0209, abs=0.001)
 
 
 def test_signoff_environment_is_signoffs(tmp_path):

@@ -67,7 +67,7 @@ def test_gm_id_look_up_finds_its_own_bias(folder):
 
 @pytest.mark.parametrize("l, vgs, vds, inside", [
     (8.0, 1.0, 1.65, True), (8.001, 1.0, 1.65, False), (0.499, 1.0, 1.65, False),
-    (1.0, 3.3, 3.3, True), (1.0, 3.301, 1.65, False), (1.0, -0.001, 1.65, False), (1.0, 1.0, 3.301, False),
+    (1.0, 3.5, 3.5, True), (1.0, 3.501, 1.65, False), (1.0, -0.001, 1.65, False), (1.0, 1.0, 3.501, False),
 ])
 def test_look_up_past_the_grid_edge_fails(folder, l, vgs, vds, inside):
     table = tables.load(folder, "sky130", "nfet", "tt", 27)
@@ -113,10 +113,11 @@ def test_garbled_table_fails(folder, tmp_path):
         tables.Table(tmp_path / "text.npz")
 
 
-def test_garbled_sweep_output_fails(folder, tmp_path):
+def test_garbled_sweep_output_fails(tmp_path):
     kit = kits.load("sky130")
-    run = folder / "sky130" / "runs" / "nfet_tt_27" / "table.txt"
-    lines = run.read_text().split("\n")
+    # the build removes the sweep's text once it is read, so the sweep runs again here
+    spice.run(kit, spice.Corner("tt", 27, tables.SPAN), tables.deck(kit, "nfet"), tmp_path / "sweep")
+    lines = (tmp_path / "sweep" / "table.txt").read_text().split("\n")
     (tmp_path / "short.txt").write_text("\n".join(lines[:-100]))
     with pytest.raises(tables.TableError, match="points"):
         tables.read_table(tmp_path / "short.txt", kit, "nfet")

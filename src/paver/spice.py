@@ -69,6 +69,12 @@ def run(kit, corner, body, folder, seed=None, minutes=10, start=None):
     (folder / ".spiceinit").write_text(start_file(kit) if start is None else start)
     deck = folder / "run.sp"
     deck.write_text(f"* paver run at {corner}\n{header(kit, corner, seed)}{body}\n.end\n")
+    return run_deck(deck, f"at {corner}", minutes)
+
+
+def run_deck(deck, what, minutes=10):
+    """Runs a written deck in its folder, keeps its log beside it and returns it; an error in the log raises."""
+    folder = deck.parent
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     except FileNotFoundError:
@@ -76,10 +82,10 @@ def run(kit, corner, body, folder, seed=None, minutes=10, start=None):
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran over {minutes} minutes in {folder}") from None
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    deck.with_suffix(".log").write_text(log)
     found = [line.strip() for line in log.split("\n") if ERROR.search(line)]
     if found or done.returncode:
-        raise SpiceError(f"ngspice failed at {corner} in {folder}: {'; '.join(found[:3]) or f'exit code {done.returncode}'}")
+        raise SpiceError(f"ngspice failed {what} in {folder}: {'; '.join(found[:3]) or f'exit code {done.returncode}'}")
     return log
 
 

@@ -14,11 +14,14 @@ from . import kits, spice, units
 
 KINDS = ("nfet", "pfet")
 TEMPS = (-40, 27, 125)
-SPAN = 3.3
+SPAN = 3.5
 VGS_STEP = 0.025
 VDS_STEP = 0.05
+# the report's width, and the unit widths of the Schmitt trigger's INV1, whose current per um differs from the
+# 2 um device's by up to 8% on sky130
 WIDTH = 2.0
-LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+WIDTHS = (1.0, 1.5, 2.0)
+LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 6.0, 8.0)
 MEASURED = ("id", "gm", "gds", "vth", "cgg")
 # the reference bias of the report
 REFERENCE = {"l": 1.0, "vgs": 1.5, "vds": 1.65}
@@ -42,8 +45,8 @@ def internal(kit, instance, model):
     return kit["tables"]["internal"].format(instance=instance, model=model)
 
 
-def deck(kit, kind):
-    """One copy of the device at each length, each behind its own 0 V source, swept over VGS and VDS.
+def deck(kit, kind, w=WIDTH):
+    """One copy of the device w um wide at each length, each behind its own 0 V source, swept over VGS and VDS.
 
     A pfet is swept with negative gate and drain voltages from a grounded source and body.
     """
@@ -54,7 +57,7 @@ def deck(kit, kind):
     for index, length in enumerate(lengths(kit, kind)):
         instance = f"xm{index}"
         lines += [f"vs{index} d d{index} 0",
-                  f"{instance} d{index} g 0 0 {model} w={units.dimension(kit, WIDTH)} l={units.dimension(kit, length)}"]
+                  f"{instance} d{index} g 0 0 {model} w={units.dimension(kit, w)} l={units.dimension(kit, length)}"]
         saves.append(f"i(vs{index})")
         saves += [f"{internal(kit, instance, model)}[{name}]" for name in MEASURED[1:]]
     lines += [".control", "save " + " ".join(saves),
@@ -98,32 +101,44 @@ def read_table(path, kit, kind):
     return {name: np.array(values) for name, values in found.items()}
 
 
-def table_path(folder, kit_name, kind, process, temp):
-    return Path(folder) / kit_name / f"{kind}_{process}_{temp:g}.npz"
+def name(kind, process, temp, w):
+    return f"{kind}_w{w:g}_{process}_{temp:g}"
 
 
-def build(kit_name, kind, process, temp, folder):
+def table_path(folder, kit_name, kind, process, temp, w=WIDTH):
+    return Path(folder) / kit_name / f"{name(kind, process, temp, w)}.npz"
+
+
+def check_width(w):
+    if w not in WIDTHS:
+        raise TableError(f"no tables of devices {w!r} um wide; the widths are {', '.join(f'{width:g}' for width in WIDTHS)} um")
+
+
+def build(kit_name, kind, process, temp, folder, w=WIDTH):
     """Sweeps one device at one corner and temperature and stores its table; returns the table's path."""
     kit = kits.load(kit_name)
     if kind not in KINDS:
         raise TableError(f"unknown device {kind!r}; the devices are {', '.join(KINDS)}")
+    check_width(w)
     corner = spice.Corner(process, temp, SPAN)
-    run_folder = Path(folder) / kit_name / "runs" / f"{kind}_{process}_{temp:g}"
-    spice.run(kit, corner, deck(kit, kind), run_folder)
+    run_folder = Path(folder) / kit_name / "runs" / name(kind, process, temp, w)
+    spice.run(kit, corner, deck(kit, kind, w), run_folder)
     found = read_table(run_folder / "table.txt", kit, kind)
-    path = table_path(folder, kit_name, kind, process, temp)
-    np.savez(path, vgs=grid(VGS_STEP), vds=grid(VDS_STEP), l=np.array(lengths(kit, kind)), w=WIDTH,
-             model=kit["devices"][kind], **found)
+    path = table_path(folder, kit_name, kind, process, temp, w)
+    # single precision keeps the 180 tables near half a gigabyte, and the sweep's text goes once it is read
+    np.savez(path, vgs=grid(VGS_STEP), vds=grid(VDS_STEP), l=np.array(lengths(kit, kind)), w=w,
+             model=kit["devices"][kind], **{key: value.astype(np.float32) for key, value in found.items()})
+    (run_folder / "table.txt").unlink()
     return path
 
 
-def build_all(kit_names, folder, workers=1, processes=spice.PROCESSES, temps=TEMPS):
-    jobs = [(kit_name, kind, process, temp) for kit_name in kit_names for kind in KINDS
-            for process in processes for temp in temps]
+def build_all(kit_names, folder, workers=1, processes=spice.PROCESSES, temps=TEMPS, widths=WIDTHS):
+    jobs = [(kit_name, kind, process, temp, w) for kit_name in kit_names for kind in KINDS
+            for process in processes for temp in temps for w in widths]
     for kit_name in kit_names:
         (Path(folder) / kit_name).mkdir(parents=True, exist_ok=True)
     with ProcessPoolExecutor(workers) as pool:
-        futures = [pool.submit(build, *job, folder) for job in jobs]
+        futures = [pool.submit(build, *job[:4], folder, job[4]) for job in jobs]
         return [future.result() for future in futures]
 
 
@@ -138,7 +153,7 @@ class Table:
             stored = np.load(path)
             self.vgs, self.vds, self.l = stored["vgs"], stored["vds"], stored["l"]
             self.w = float(stored["w"])
-            values = {name: stored[name] for name in MEASURED}
+            values = {name: stored[name].astype(float) for name in MEASURED}
         except (ValueError, KeyError, OSError) as error:
             raise TableError(f"table {path} can't be read: {error}") from None
         shape = (self.l.size, self.vds.size, self.vgs.size)
@@ -186,21 +201,22 @@ class Table:
         return self.at(name, l, self.vgs_at_gm_id(gm_id, l, vds), vds)
 
 
-def load(folder, kit_name, kind, process, temp):
+def load(folder, kit_name, kind, process, temp, w=WIDTH):
     kits.load(kit_name)
     if kind not in KINDS:
         raise TableError(f"unknown device {kind!r}; the devices are {', '.join(KINDS)}")
     spice.Corner(process, temp, SPAN)
-    return Table(table_path(folder, kit_name, kind, process, temp))
+    check_width(w)
+    return Table(table_path(folder, kit_name, kind, process, temp, w))
 
 
 def report(kit_names, folder, workers=1):
     """The reference-bias figures of every table and the figures of each kit's resistor unit, as reStructuredText."""
     lines = ["Device tables", "=============", "",
              f"Written by ``python -m paver.tables report`` from the tables that ``make tables`` builds in build/tables. "
-             f"Each transistor is one finger {WIDTH:g} um wide, swept from 0 to {SPAN:g} V in VGS ({VGS_STEP * 1000:g} mV steps) "
+             f"Each transistor is one finger, {', '.join(f'{w:g}' for w in WIDTHS)} um wide, swept from 0 to {SPAN:g} V in VGS ({VGS_STEP * 1000:g} mV steps) "
              f"and VDS ({VDS_STEP * 1000:g} mV steps) at each length, corner and temperature, with source and body at 0 V. "
-             f"The figures below are at L = {REFERENCE['l']:g} um, |VGS| = {REFERENCE['vgs']:g} V and |VDS| = {REFERENCE['vds']:g} V. "
+             f"The figures below are of the {WIDTH:g} um device at L = {REFERENCE['l']:g} um, |VGS| = {REFERENCE['vgs']:g} V and |VDS| = {REFERENCE['vds']:g} V. "
              "Vth is the model's own, at that bias.", ""]
     for kit_name in kit_names:
         kit = kits.load(kit_name)

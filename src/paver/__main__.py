@@ -1,0 +1,5 @@
+import sys
+
+from .schmitt import main
+
+sys.exit(main())
