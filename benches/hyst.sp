@@ -1,8 +1,9 @@
 * hyst: ramp trip points and the bistable pair
 
 * ngspice gives up on a time point after itl4 newton iterations (at least 100) and retries shorter steps
-* from the unconverged iterate, which failed down to 4e-19 s at one switching event with R and C extracted
-.option method=gear reltol=1e-4 gminsteps=0 srcsteps=0 itl1=1000 itl4=1000
+* from the unconverged iterate, which failed down to 4e-19 s at switching events with R and C extracted; the
+* 1 Tohm rshunt from every node to ground let the IHP hyst run at ff, 27 C, 3.135 V converge where it had failed
+.option method=gear reltol=1e-4 gminsteps=0 srcsteps=0 itl1=1000 itl4=1000 rshunt=1e12
 
 vsupply vdd 0 {vdd}
 
@@ -40,7 +41,8 @@ let gap_v = gap
 print gap_v
 
 * a newton step at a switching event can land on a spurious solution tens of volts off the rails, where the
-* kit's res_xhigh_po turns negative (DR13); the pair then runs again with trtol=1, and then
+* kit's res_xhigh_po turns negative (DR13). A node more than 1 V past a rail is such a step, since the drain
+* junctions hold m and out within a diode drop of the rails; the pair then runs again with trtol=1, and then
 * with backward euler as well
 set clean = 0
 foreach attempt 1 2 3
@@ -56,11 +58,11 @@ foreach attempt 1 2 3
     end
     tran 0.3u 328u 0 0.3u
     set clean = 1
-    let top = v(vdd)[0] + 0.5
+    let top = v(vdd)[0] + 1
     foreach node xup.a xup.m outup xdown.a xdown.m outdown
       let peak = vecmax(v($node))
       let floor = vecmin(v($node))
-      if (peak > top) | (floor < -0.5)
+      if (peak > top) | (floor < -1)
         echo ramp pair attempt $attempt: node $node leaves the rails, $&floor to $&peak V
         set clean = 0
       end

@@ -2,11 +2,11 @@
 .subckt schmitt in out vdd vss
 
 * r1 1 unit, r2 4 units in series
-xr1 in a vss rhigh w=1.41u l=19.45u
-xr2a a r2_1 vss rhigh w=1.41u l=19.45u
-xr2b r2_1 r2_2 vss rhigh w=1.41u l=19.45u
-xr2c r2_2 r2_3 vss rhigh w=1.41u l=19.45u
-xr2d r2_3 out vss rhigh w=1.41u l=19.45u
+xr1 in a vss rhigh w=2u l=28.12u
+xr2a a r2_1 vss rhigh w=2u l=28.12u
+xr2b r2_1 r2_2 vss rhigh w=2u l=28.12u
+xr2c r2_2 r2_3 vss rhigh w=2u l=28.12u
+xr2d r2_3 out vss rhigh w=2u l=28.12u
 
 * inv1
 xn1a m a vss vss sg13_hv_nmos w=1u l=3u

@@ -2,11 +2,11 @@
 .subckt schmitt in out vdd vss
 
 * r1 1 unit, r2 4 units in series
-xr1 in a vss sky130_fd_pr__res_xhigh_po w=1.41 l=13.505
-xr2a a r2_1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=13.505
-xr2b r2_1 r2_2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=13.505
-xr2c r2_2 r2_3 vss sky130_fd_pr__res_xhigh_po w=1.41 l=13.505
-xr2d r2_3 out vss sky130_fd_pr__res_xhigh_po w=1.41 l=13.505
+xr1 in a vss sky130_fd_pr__res_xhigh_po w=2.85 l=27.875
+xr2a a r2_1 vss sky130_fd_pr__res_xhigh_po w=2.85 l=27.875
+xr2b r2_1 r2_2 vss sky130_fd_pr__res_xhigh_po w=2.85 l=27.875
+xr2c r2_2 r2_3 vss sky130_fd_pr__res_xhigh_po w=2.85 l=27.875
+xr2d r2_3 out vss sky130_fd_pr__res_xhigh_po w=2.85 l=27.875
 
 * inv1
 xn1a m a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3.5

@@ -479,10 +479,10 @@ sky130_fd_pr__pfet_g5v0d10v5 (sky130)
      - 30.6
      - 1.611
 
-rhigh unit, w 1.41 um, l 19.45 um (ihp-sg13g2)
-----------------------------------------------
+rhigh unit, w 2 um, l 28.12 um (ihp-sg13g2)
+-------------------------------------------
 
-The unit of cells/schmitt_ihp.spice. Its value is taken with 0.1 V across it, the sheet and head resistance are fitted to R = Rsheet L / W + 2 Rhead at L = 19.45, 38.9 and 77.8 um (drawn lengths), and the voltage coefficient is the change of the unit's value from 0.1 to 3.3 V across it, one end and the body at 0 V.
+The unit of cells/schmitt_ihp.spice. Its value is taken with 0.1 V across it, the sheet and head resistance are fitted to R = Rsheet L / W + 2 Rhead at L = 28.12, 56.24 and 112.48 um (drawn lengths), and the voltage coefficient is the change of the unit's value from 0.1 to 3.3 V across it, one end and the body at 0 V.
 
 .. list-table::
    :header-rows: 1
@@ -496,116 +496,116 @@ The unit of cells/schmitt_ihp.spice. Its value is taken with 0.1 V across it, th
      - Coefficient (ppm/V)
    * - tt
      - -40
-     - 23.2731
-     - 1677.6
-     - 66.02
-     - 0.004
-     - 12
+     - 23.2686
+     - 1648.3
+     - 46.54
+     - 0.002
+     - 7
    * - tt
      - 27
-     - 20.0022
-     - 1441.8
-     - 56.74
-     - 0.004
-     - 12
+     - 19.9983
+     - 1416.7
+     - 40.00
+     - 0.002
+     - 7
    * - tt
      - 125
-     - 15.8971
-     - 1145.9
-     - 45.09
-     - 0.004
-     - 12
+     - 15.8940
+     - 1125.9
+     - 31.79
+     - 0.002
+     - 7
    * - ss
      - -40
-     - 29.0584
-     - 2097.0
-     - 66.02
-     - 0.004
-     - 12
+     - 29.0625
+     - 2060.4
+     - 46.54
+     - 0.002
+     - 7
    * - ss
      - 27
-     - 24.9744
-     - 1802.3
-     - 56.74
-     - 0.004
-     - 12
+     - 24.9779
+     - 1770.8
+     - 40.00
+     - 0.002
+     - 7
    * - ss
      - 125
-     - 19.8488
-     - 1432.4
-     - 45.09
-     - 0.004
-     - 12
+     - 19.8517
+     - 1407.4
+     - 31.79
+     - 0.002
+     - 7
    * - ff
      - -40
-     - 17.4878
-     - 1258.2
-     - 66.02
-     - 0.004
-     - 12
+     - 17.4747
+     - 1236.2
+     - 46.54
+     - 0.002
+     - 7
    * - ff
      - 27
-     - 15.0300
-     - 1081.4
-     - 56.74
-     - 0.004
-     - 12
+     - 15.0188
+     - 1062.5
+     - 40.00
+     - 0.002
+     - 7
    * - ff
      - 125
-     - 11.9454
-     - 859.4
-     - 45.09
-     - 0.004
-     - 12
+     - 11.9364
+     - 844.4
+     - 31.79
+     - 0.002
+     - 7
    * - sf
      - -40
-     - 23.2731
-     - 1677.6
-     - 66.02
-     - 0.004
-     - 12
+     - 23.2686
+     - 1648.3
+     - 46.54
+     - 0.002
+     - 7
    * - sf
      - 27
-     - 20.0022
-     - 1441.8
-     - 56.74
-     - 0.004
-     - 12
+     - 19.9983
+     - 1416.7
+     - 40.00
+     - 0.002
+     - 7
    * - sf
      - 125
-     - 15.8971
-     - 1145.9
-     - 45.09
-     - 0.004
-     - 12
+     - 15.8940
+     - 1125.9
+     - 31.79
+     - 0.002
+     - 7
    * - fs
      - -40
-     - 23.2731
-     - 1677.6
-     - 66.02
-     - 0.004
-     - 12
+     - 23.2686
+     - 1648.3
+     - 46.54
+     - 0.002
+     - 7
    * - fs
      - 27
-     - 20.0022
-     - 1441.8
-     - 56.74
-     - 0.004
-     - 12
+     - 19.9983
+     - 1416.7
+     - 40.00
+     - 0.002
+     - 7
    * - fs
      - 125
-     - 15.8971
-     - 1145.9
-     - 45.09
-     - 0.004
-     - 12
+     - 15.8940
+     - 1125.9
+     - 31.79
+     - 0.002
+     - 7
 
-Mismatch at tt, 27 C, from the kit's mismatch models with seeds 1 to 100: sigma of one unit 0.966% of its mean, and of R1 / R2 (one unit against four in series) 1.120%.
+Mismatch at tt, 27 C, from the kit's mismatch models with seeds 1 to 100: sigma of one unit 0.667% of its mean, and of R1 / R2 (one unit against four in series) 0.771%.
 
-sky130_fd_pr__res_xhigh_po unit, w 1.41 um, l 13.505 um (sky130)
+sky130_fd_pr__res_xhigh_po unit, w 2.85 um, l 27.875 um (sky130)
 ----------------------------------------------------------------
 
-The unit of cells/schmitt_sky130.spice. Its value is taken with 0.1 V across it, the sheet and head resistance are fitted to R = Rsheet L / W + 2 Rhead at L = 13.505, 27.01 and 54.02 um (drawn lengths), and the voltage coefficient is the change of the unit's value from 0.1 to 3.3 V across it, one end and the body at 0 V.
+The unit of cells/schmitt_sky130.spice. Its value is taken with 0.1 V across it, the sheet and head resistance are fitted to R = Rsheet L / W + 2 Rhead at L = 27.875, 55.75 and 111.5 um (drawn lengths), and the voltage coefficient is the change of the unit's value from 0.1 to 3.3 V across it, one end and the body at 0 V.
 
 .. list-table::
    :header-rows: 1
@@ -619,108 +619,108 @@ The unit of cells/schmitt_sky130.spice. Its value is taken with 0.1 V across it,
      - Coefficient (ppm/V)
    * - tt
      - -40
-     - 19.9932
-     - 2082.7
-     - 22.46
-     - -0.640
-     - -2025
+     - 19.9982
+     - 2040.1
+     - 22.35
+     - -0.186
+     - -588
    * - tt
      - 27
-     - 19.9968
-     - 2082.7
-     - 24.24
-     - -0.640
-     - -2024
+     - 20.0005
+     - 2040.1
+     - 23.52
+     - -0.186
+     - -588
    * - tt
      - 125
-     - 19.9734
-     - 2082.7
-     - 12.52
-     - -0.642
-     - -2031
+     - 19.9851
+     - 2040.1
+     - 15.81
+     - -0.187
+     - -589
    * - ss
      - -40
-     - 22.9889
-     - 2395.1
-     - 24.18
-     - -0.641
-     - -2026
+     - 22.9957
+     - 2346.1
+     - 24.62
+     - -0.186
+     - -588
    * - ss
      - 27
-     - 22.9929
-     - 2395.1
-     - 26.17
-     - -0.640
-     - -2025
+     - 22.9984
+     - 2346.1
+     - 25.93
+     - -0.186
+     - -588
    * - ss
      - 125
-     - 22.9665
-     - 2395.1
-     - 12.99
-     - -0.643
-     - -2032
+     - 22.9810
+     - 2346.1
+     - 17.26
+     - -0.187
+     - -590
    * - ff
      - -40
-     - 16.9976
-     - 1770.3
-     - 20.75
-     - -0.640
-     - -2024
+     - 17.0006
+     - 1734.1
+     - 20.09
+     - -0.186
+     - -588
    * - ff
      - 27
-     - 17.0007
-     - 1770.3
-     - 22.30
-     - -0.640
-     - -2023
+     - 17.0027
+     - 1734.1
+     - 21.11
+     - -0.186
+     - -588
    * - ff
      - 125
-     - 16.9802
-     - 1770.3
-     - 12.05
-     - -0.642
-     - -2030
+     - 16.9892
+     - 1734.1
+     - 14.37
+     - -0.187
+     - -589
    * - sf
      - -40
-     - 19.9932
-     - 2082.7
-     - 22.46
-     - -0.640
-     - -2025
+     - 19.9982
+     - 2040.1
+     - 22.35
+     - -0.186
+     - -588
    * - sf
      - 27
-     - 19.9968
-     - 2082.7
-     - 24.24
-     - -0.640
-     - -2024
+     - 20.0005
+     - 2040.1
+     - 23.52
+     - -0.186
+     - -588
    * - sf
      - 125
-     - 19.9734
-     - 2082.7
-     - 12.52
-     - -0.642
-     - -2031
+     - 19.9851
+     - 2040.1
+     - 15.81
+     - -0.187
+     - -589
    * - fs
      - -40
-     - 19.9932
-     - 2082.7
-     - 22.46
-     - -0.640
-     - -2025
+     - 19.9982
+     - 2040.1
+     - 22.35
+     - -0.186
+     - -588
    * - fs
      - 27
-     - 19.9968
-     - 2082.7
-     - 24.24
-     - -0.640
-     - -2024
+     - 20.0005
+     - 2040.1
+     - 23.52
+     - -0.186
+     - -588
    * - fs
      - 125
-     - 19.9734
-     - 2082.7
-     - 12.52
-     - -0.642
-     - -2031
+     - 19.9851
+     - 2040.1
+     - 15.81
+     - -0.187
+     - -589
 
-Mismatch at tt, 27 C, from the kit's mismatch models with seeds 1 to 100: sigma of one unit 1.041% of its mean, and of R1 / R2 (one unit against four in series) 1.205%.
+Mismatch at tt, 27 C, from the kit's mismatch models with seeds 1 to 100: sigma of one unit 0.511% of its mean, and of R1 / R2 (one unit against four in series) 0.591%.

@@ -30,7 +30,7 @@ def test_bistable_outputs_within_0v3_of_their_rails(tmp_path, params, gap):
 
 
 @pytest.mark.parametrize("name", ["hyst", "tran"])
-@pytest.mark.parametrize("lift, fails", [(0.49, False), (0.51, True), (-0.51, True)])
+@pytest.mark.parametrize("lift, fails", [(0.99, False), (1.01, True), (-0.99, False), (-1.01, True)])
 def test_a_node_past_the_rails_fails_the_run(tmp_path, name, lift, fails):
     if fails:
         with pytest.raises(spice.SpiceError, match="leaves the rails"):
@@ -69,3 +69,21 @@ def test_ramp_pair_runs_again_after_a_runaway(tmp_path):
     assert "attempt 2" not in log
     found = spice.values(log)
     assert found["vh"] == pytest.approx(1.9957, abs=0.001) and found["vl"] == pytest.approx(1.1875, abs=0.001)
+
+
+def test_edge_coupling_into_m_is_no_runaway(tmp_path):
+    # the first-cut cell with one INV2 unit: m overshoots VDD by about half a volt at the 1 ns edges, which the
+    # 0.5 V rail check of DR13 took for a runaway
+    from test_devices import SIGNOFF_START, signoff_kit
+
+    kit = kits.load("sky130")
+    text = (ROOT / "benches/tran.sp").read_text().split("\n", 1)[1]
+    body = f".include {ROOT / 'tests/cases/schmitt_sky130_one_inv2.spice'}\n{text}"
+    log = spice.run(signoff_kit(kit), spice.Corner("ss", 125, 3.465), body, tmp_path, start="\n".join(SIGNOFF_START) + "\n")
+    assert "attempt" not in log
+    assert spice.values(log)["m_overshoot_v"] == pytest.approx(0.512, abs=0.03)
+
+
+def test_m_overshoot_of_a_cell_that_stays_within_the_rails(tmp_path):
+    # the stand-in's m cannot leave the rails; gear's steps of up to 15 ns read it 3.2 mV past one
+    assert abs(bench("tran", "tau=1n", tmp_path)["m_overshoot_v"]) < 0.005

@@ -21,7 +21,7 @@ DEVICES = {
     "pfet_inv1": ("pfet", "w=1.5 l=3.5"),
     "pfet_inv2": ("pfet", "w=7.5 l=0.5"),
     "pfet_fingers": ("pfet", "w=2 l=0.5 nf=2"),
-    "resistor": ("resistor", "w=1.41 l=13.505"),
+    "resistor": ("resistor", "w=2.85 l=27.875"),
     # the first-cut INV1 nfet, on the edge of two model bins
     "nfet_edge": ("nfet", "w=1 l=4"),
 }

@@ -6,7 +6,7 @@ import pytest
 from paver import kits, spice, units
 
 CELLS = Path(__file__).parents[1] / "cells"
-UNITS = {"sky130": (1.41, 13.505), "ihp-sg13g2": (1.41, 19.45)}
+UNITS = {"sky130": (2.85, 27.875), "ihp-sg13g2": (2.0, 28.12)}
 TYPICAL = spice.Corner("tt", 27, 3.3)
 
 

@@ -27,11 +27,12 @@ INPUT_STEP = 0.001
 BISECTIONS = 24
 
 # sizing goals: the width 40 mV above its limit at every condition, the delay within 7 ns (30% under the limit),
-# a 3-sigma VH of at most 45 mV, and every binding condition's mean 10 mV past its limit after 3 sigma
+# a 3-sigma VH of at most 45 mV, and every binding condition's mean 20 mV inside its limit after 3 sigma, since
+# a 40-sample 3-sigma row scatters by about 10 mV with its draw (T2)
 WIDTH_GOAL = 0.040
 DELAY_GOAL = 7e-9
 SPREAD_GOAL = 0.045
-SIGMA_GOAL = 0.010
+SIGMA_GOAL = 0.020
 DELAY_CONDITION = spice.Corner("ss", 125, 3.135)
 TYPICAL = spice.Corner("tt", 27, 3.3)
 

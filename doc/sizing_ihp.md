@@ -8,8 +8,8 @@ Written by `python -m paver size --kit ihp-sg13g2` from the device tables, with 
 | INV1 pfet | 5 | 1.5 | 3 |
 | INV2 nfet | 4 | 3 | 0.45 |
 | INV2 pfet | 4 | 7.5 | 0.4 |
-| R1 | 1 | 1.41 | 19.45 |
-| R2 | 4 | 1.41 | 19.45 |
+| R1 | 1 | 2 | 28.12 |
+| R2 | 4 | 2 | 28.12 |
 
 ## Predicted figures
 
@@ -21,9 +21,9 @@ Written by `python -m paver size --kit ihp-sg13g2` from the device tables, with 
 | vl, highest | 1.4046 V | sf, 125 C, 3.465 V | 1.55 V | 145.4 mV |
 | width, lowest | 0.7410 V | ff, 125 C, 3.135 V | 0.7 V | 41.0 mV |
 | width, highest | 0.8480 V | ss, -40 C, 3.465 V | 0.95 V | 102.0 mV |
-| delay_rise | 6.15 ns | ss, 125 C, 3.135 V | 10 ns | 3.85 ns |
-| delay_fall | 5.30 ns | ss, -40 C, 3.135 V | 10 ns | 4.70 ns |
-| vh 3 sigma | 16.4 mV | sf, 125 C, 3.465 V | 60 mV | 43.6 mV |
+| delay_rise | 6.29 ns | ss, 125 C, 3.135 V | 10 ns | 3.71 ns |
+| delay_fall | 5.49 ns | ss, -40 C, 3.135 V | 10 ns | 4.51 ns |
+| vh 3 sigma | 12.3 mV | sf, 125 C, 3.465 V | 60 mV | 47.7 mV |
 
 The delays are taken at the ss corner's nine conditions, where the cell is slowest. At tt, 27 C, 3.3 V the tool predicts VH 2.0391 V, VL 1.2405 V and a width of 0.7986 V. The ideal equations give VH 2.0625 V, VL 1.2375 V and a width of 0.8250 V for the reference design (3.3 V, 20 and 80 kOhm, Vinv = 1.65 V).
 
@@ -40,3 +40,4 @@ The delays are taken at the ss corner's nine conditions, where the cell is slowe
 - R units 0.7 by 9.015 um: R1/R2 sigma 2.38%, VH 3 sigma at tt 30.1 mV, vh 100.0 mV past its limit after 3 sigma at fs, -40 C, 3.135 V, vl 115.8 mV past its limit after 3 sigma at sf, 125 C, 3.465 V, width -13.4 mV past its limit after 3 sigma at ff, 125 C, 3.135 V
 - R units 1 by 13.42 um: R1/R2 sigma 1.63%, VH 3 sigma at tt 21.1 mV, vh 108.2 mV past its limit after 3 sigma at fs, -40 C, 3.135 V, vl 124.6 mV past its limit after 3 sigma at sf, 125 C, 3.465 V, width 3.7 mV past its limit after 3 sigma at ff, 125 C, 3.135 V
 - R units 1.41 by 19.45 um: R1/R2 sigma 1.14%, VH 3 sigma at tt 15.5 mV, vh 113.3 mV past its limit after 3 sigma at fs, -40 C, 3.135 V, vl 130.1 mV past its limit after 3 sigma at sf, 125 C, 3.465 V, width 14.9 mV past its limit after 3 sigma at ff, 125 C, 3.135 V
+- R units 2 by 28.12 um: R1/R2 sigma 0.80%, VH 3 sigma at tt 11.7 mV, vh 116.6 mV past its limit after 3 sigma at fs, -40 C, 3.135 V, vl 133.8 mV past its limit after 3 sigma at sf, 125 C, 3.465 V, width 22.8 mV past its limit after 3 sigma at ff, 125 C, 3.135 V

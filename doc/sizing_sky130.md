@@ -8,8 +8,8 @@ Written by `python -m paver size --kit sky130` from the device tables, with the 
 | INV1 pfet | 5 | 1.5 | 3.5 |
 | INV2 nfet | 4 | 3 | 0.5 |
 | INV2 pfet | 4 | 7.5 | 0.5 |
-| R1 | 1 | 1.41 | 13.505 |
-| R2 | 4 | 1.41 | 13.505 |
+| R1 | 1 | 2.85 | 27.875 |
+| R2 | 4 | 2.85 | 27.875 |
 
 ## Predicted figures
 
@@ -21,9 +21,9 @@ Written by `python -m paver size --kit sky130` from the device tables, with the 
 | vl, highest | 1.5118 V | fs, 125 C, 3.465 V | 1.55 V | 38.2 mV |
 | width, lowest | 0.7407 V | ff, 125 C, 3.135 V | 0.7 V | 40.7 mV |
 | width, highest | 0.8485 V | ss, -40 C, 3.465 V | 0.95 V | 101.5 mV |
-| delay_rise | 6.56 ns | ss, 125 C, 3.135 V | 10 ns | 3.44 ns |
-| delay_fall | 5.34 ns | ss, 125 C, 3.135 V | 10 ns | 4.66 ns |
-| vh 3 sigma | 18.4 mV | fs, 125 C, 3.465 V | 60 mV | 41.6 mV |
+| delay_rise | 7.01 ns | ss, 125 C, 3.135 V | 10 ns | 2.99 ns |
+| delay_fall | 5.78 ns | ss, 125 C, 3.135 V | 10 ns | 4.22 ns |
+| vh 3 sigma | 11.3 mV | fs, 125 C, 3.465 V | 60 mV | 48.7 mV |
 
 The delays are taken at the ss corner's nine conditions, where the cell is slowest. At tt, 27 C, 3.3 V the tool predicts VH 2.0466 V, VL 1.2458 V and a width of 0.8008 V. The ideal equations give VH 2.0625 V, VL 1.2375 V and a width of 0.8250 V for the reference design (3.3 V, 20 and 80 kOhm, Vinv = 1.65 V).
 
@@ -38,3 +38,4 @@ The delays are taken at the ss corner's nine conditions, where the cell is slowe
 - R units 0.35 by 2.74 um: R1/R2 sigma 5.36%, VH 3 sigma at tt 68.4 mV, vh -13.5 mV past its limit after 3 sigma at sf, -40 C, 3.135 V, vl -24.4 mV past its limit after 3 sigma at fs, 125 C, 3.465 V, width -82.7 mV past its limit after 3 sigma at ff, 125 C, 3.135 V
 - R units 0.69 by 6.34 um: R1/R2 sigma 2.51%, VH 3 sigma at tt 32.8 mV, vh 16.8 mV past its limit after 3 sigma at sf, -40 C, 3.135 V, vl 8.1 mV past its limit after 3 sigma at fs, 125 C, 3.465 V, width -17.1 mV past its limit after 3 sigma at ff, 125 C, 3.135 V
 - R units 1.41 by 13.505 um: R1/R2 sigma 1.20%, VH 3 sigma at tt 17.1 mV, vh 29.8 mV past its limit after 3 sigma at sf, -40 C, 3.135 V, vl 22.3 mV past its limit after 3 sigma at fs, 125 C, 3.465 V, width 13.0 mV past its limit after 3 sigma at ff, 125 C, 3.135 V
+- R units 2.85 by 27.875 um: R1/R2 sigma 0.59%, VH 3 sigma at tt 10.8 mV, vh 34.9 mV past its limit after 3 sigma at sf, -40 C, 3.135 V, vl 27.9 mV past its limit after 3 sigma at fs, 125 C, 3.465 V, width 27.1 mV past its limit after 3 sigma at ff, 125 C, 3.135 V
