@@ -55,33 +55,35 @@ def test_tran_shift_of_a_slow_cell(tmp_path):
 
 
 def test_ramp_pair_runs_again_after_a_runaway(tmp_path):
-    # sample 10100 at tt, -40 C, 3.3 V ran away in its first attempt on the tool-sized schematic: node a of the
-    # upward copy reached -44.3 V (found by running seeds 10001 to 10300 through this deck; samples 10037 and 10186
-    # did so on the first-cut cell and no longer do)
+    # sample 10236 at tt, -40 C, 3.3 V ran away in its first attempt on the tool-sized schematic: node a of the
+    # upward copy reached 2.5e7 V. It was the one runaway of seeds 10001 to 10400 run through this deck; samples
+    # 10037, 10186 and 10100 ran away on earlier cells and no longer do.
     from test_devices import SIGNOFF_START, signoff_kit
 
     kit = kits.load("sky130")
     text = (ROOT / "benches/hyst.sp").read_text().split("\n", 1)[1]
     body = f".include {ROOT / 'cells/schmitt_sky130.spice'}\n{text}"
-    log = spice.run(signoff_kit(kit), spice.Corner("tt", -40, 3.3), body, tmp_path, seed=10100,
+    log = spice.run(signoff_kit(kit), spice.Corner("tt", -40, 3.3), body, tmp_path, seed=10236,
                     start="\n".join(SIGNOFF_START) + "\n")
     assert "ramp pair attempt 1: node xup.a leaves the rails" in log
     assert "attempt 2" not in log
     found = spice.values(log)
-    assert found["vh"] == pytest.approx(1.9957, abs=0.001) and found["vl"] == pytest.approx(1.1875, abs=0.001)
+    assert found["vh"] == pytest.approx(1.9906, abs=0.001) and found["vl"] == pytest.approx(1.1914, abs=0.001)
 
 
-def test_edge_coupling_into_m_is_no_runaway(tmp_path):
+@pytest.mark.parametrize("corner, overshoot", [(spice.Corner("ss", 125, 3.465), 0.466), (spice.Corner("ff", 125, 3.135), 0.514)])
+def test_edge_coupling_into_m_is_no_runaway(tmp_path, corner, overshoot):
     # the first-cut cell with one INV2 unit: m overshoots VDD by about half a volt at the 1 ns edges, which the
-    # 0.5 V rail check of DR13 took for a runaway
+    # 0.5 V rail check of DR13 took for a runaway; the overshoots are those of a run of the edges alone at 10 ps
+    # steps and trtol=1, in signoff's environment and in the project's
     from test_devices import SIGNOFF_START, signoff_kit
 
     kit = kits.load("sky130")
     text = (ROOT / "benches/tran.sp").read_text().split("\n", 1)[1]
     body = f".include {ROOT / 'tests/cases/schmitt_sky130_one_inv2.spice'}\n{text}"
-    log = spice.run(signoff_kit(kit), spice.Corner("ss", 125, 3.465), body, tmp_path, start="\n".join(SIGNOFF_START) + "\n")
+    log = spice.run(signoff_kit(kit), corner, body, tmp_path, start="\n".join(SIGNOFF_START) + "\n")
     assert "attempt" not in log
-    assert spice.values(log)["m_overshoot_v"] == pytest.approx(0.512, abs=0.03)
+    assert spice.values(log)["m_overshoot_v"] == pytest.approx(overshoot, abs=0.01)
 
 
 def test_m_overshoot_of_a_cell_that_stays_within_the_rails(tmp_path):

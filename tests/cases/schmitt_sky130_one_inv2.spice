@@ -1,5 +1,5 @@
 * the first-cut sky130 schmitt trigger of commit 1cd4c06 with one INV2 unit of each kind, for the rail check of the
-* tran deck: the third review measured m 0.512 V over VDD at ss, 125 C, 3.465 V in plain ngspice
+* tran deck, whose 1 ns edges lift m about half a volt over VDD
 .subckt schmitt in out vdd vss
 
 * r1 one unit, r2 four units in series
