@@ -70,9 +70,8 @@ bench-tables:
 # committed copies in cells/ and doc/ with the ones just built
 cells: $(foreach kit,$(KITS),build/cells/schmitt_$(kit).spice)
 
-build/cells/schmitt_%.spice: build/tables/device_tables.rst signoff/schmitt_%.limits.toml src/paver/schmitt.py \
-		src/paver/hysteresis.py src/paver/units.py src/paver/tables.py src/paver/spice.py src/paver/kits.py \
-		src/paver/layout/schmitt.py src/paver/kits/$$(kit_$$*).toml
+build/cells/schmitt_%.spice: build/tables/device_tables.rst signoff/schmitt_%.limits.toml $(wildcard src/paver/*.py) \
+		$(wildcard src/paver/layout/*.py) src/paver/kits/$$(kit_$$*).toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m paver size --kit $(kit_$*) --netlist $@.new --report build/cells/sizing_$*.md --workers $(JOBS) \
 		--folder build/sizing/$* > /dev/null

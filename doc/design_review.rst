@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B8), of the review of the changes that the SKY130 cell made to the plan (S1 to S5), and of the review of the windowed ramp that fits both kits into the Schmitt trigger's CI share (W1 to W5).
+The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B8), of the review of the changes that the SKY130 cell made to the plan (S1 to S5), of the review of the windowed ramp that fits both kits into the Schmitt trigger's CI share (W1 to W5), of the third review after both kits were signed off (T1 and T2), and of the review of the sizing tool (SZ1 to SZ9).
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ The findings below come from the design review of the plan, held before design w
    * - DR2
      - Minimum-width res_xhigh_po units give a 3-sigma VH of 63 to 66 mV from ratio mismatch alone, over the 60 mV limit.
      - serious
-     - On IHP the rhigh units are 2 um by 28.12 um, wider than the 1 um of the plan (see R2-1). The root-sum-of-squares budget of the Vinv and ratio terms is not built yet. It belongs to the sizing tool (row paver:sizing:schmitt on signoff/pending), and the units were chosen from mismatch runs instead.
-     - signoff row vh_spread on both kits (40 samples at tt, -40, 27 and 125 C). On SKY130 the units are res_xhigh_po of 1.41 um by 13.5 um (19 um2), and the largest sigma of VH in ``signoff run signoff/schmitt_sky130.toml`` at commit 8452435 was 5.22 mV at 125 C.
+     - The sizing tool (paver.schmitt) budgets each 3-sigma figure as the root sum of squares of INV1's offset, which moves VH and VL by 1 + R1/R2 times itself, and of the sigma of R1/R2 times the fold model's change of the figure per unit change of ln(R1/R2). The offset sigma comes from 100 copies of INV1 in one mismatch run, and the ratio's sigma from 100 samples of a 1 um unit scaled by the root of the unit's area. The tool takes the narrowest of the kit's unit widths whose 3-sigma VH at tt is at most 45 mV and whose mean less 3 sigma stays 20 mV inside each binding limit (T2). It predicts 68.4 mV of 3-sigma VH for 0.35 um SKY130 units, in line with this case, and takes 2.85 um by 27.875 um units on SKY130 and 2 um by 28.12 um on IHP, where the width's margin after 3 sigma sets the unit (doc/sizing_ihp.md, doc/sizing_sky130.md).
+     - tests/test_schmitt.py::test_predicted_sigma_against_the_study holds the predicted VH sigma at tt on SKY130 within 0.7 to 1.4 times the study's 40 samples. The IHP ratio sigma of a 1.41 um by 19.45 um unit, which the tool scaled from the 1 um unit to 1.14%, measured 1.120% in doc/device_tables.rst. signoff row vh_spread on both kits: in ``signoff run`` on the tree of commit 5e5eb98 the largest sigma of VH was 4.33 mV on IHP and 3.92 mV on SKY130, both at 125 C.
    * - DR3
      - Signing off in both ``make`` and ``make check`` and counting too few runs put CI near 58 minutes on 2 cores before installs.
      - serious
      - .ci/run builds the inputs of sign-off without signing off and then runs ``make check``, which runs ``signoff run`` once per kit. Bistable is in the hyst deck and delay in the tran deck, so each run loads the models once. Every stage prints its wall time. To fit the Schmitt share of 36 minutes with the faults of both kits, the ramps move slowly only through a window round each trip point's limits (W1), and the tran deck holds the ramp copies at their rails during the triangle run (W4).
-     - Each CI run's stage times. IHP alone on two cores: 504 s with C extraction (clean-clone run at commit 6ce6195), and 1028 s with R and C and ten faults (clean-clone run at commit b819d79: 703 s of rows, 296 s of faults). R and C make a hyst run 1.3 times and a tran run 1.6 times as long on one core. Both kits on two cores, clean-clone run at commit 1ab0104: 1993 s in all, of which 184 s for the two .dc studies, 53 s of pytest, 893 s for IHP (614 s of rows, 279 s of faults) and 851 s for SKY130 (rows only). The SKY130 faults then came, and the share of 36 minutes for both kits' sign-off with faults was met as follows. The plan's SKY130 model load of 4.4 to 5 s is not seen with signoff's model files: a sign-off deck cut down to one .op ran in 0.25 s, so the time is in the transients. Of the 330 runs a kit, 240 are mismatch samples of the hyst deck, 45 the hyst deck at the corners and 45 the tran deck, and each of the three width-row faults runs the hyst deck 45 times. The ramps now move slowly only through a window round each trip point's limits (W1), 328 us of ramp instead of 1 ms, and the tran deck holds the ramp copies at their rails during the triangle run (W4). On one core, at tt, 27 C, 3.3 V on the extracted netlists, a hyst run fell from 4.19 to 1.78 s on SKY130 and from 3.14 to 1.45 s on IHP, and a tran run from 9.46 to 7.92 s and from 6.99 to 5.98 s. The tran run is now most of the rest, in its 105 us triangle at 15 ns steps. Clean-clone run at commit de42ed8 on two cores, with every fault of both kits: 1416 s in all, of which 205 s for the two .dc studies, 42 s of pytest, 514 s for IHP (376 s of rows, 137 s of ten faults) and 642 s for SKY130 (457 s of rows, 185 s of nine faults). Both sign-offs took 1156 s (19.3 minutes) against the share of 36 minutes. No row, condition, sample or fault was dropped.
+     - Each CI run's stage times. IHP alone on two cores: 504 s with C extraction (clean-clone run at commit 6ce6195), and 1028 s with R and C and ten faults (clean-clone run at commit b819d79: 703 s of rows, 296 s of faults). R and C make a hyst run 1.3 times and a tran run 1.6 times as long on one core. Both kits on two cores, clean-clone run at commit 1ab0104: 1993 s in all, of which 184 s for the two .dc studies, 53 s of pytest, 893 s for IHP (614 s of rows, 279 s of faults) and 851 s for SKY130 (rows only). The SKY130 faults then came, and the share of 36 minutes for both kits' sign-off with faults was met as follows. The plan's SKY130 model load of 4.4 to 5 s is not seen with signoff's model files: a sign-off deck cut down to one .op ran in 0.25 s, so the time is in the transients. Of the 330 runs a kit, 240 are mismatch samples of the hyst deck, 45 the hyst deck at the corners and 45 the tran deck, and each of the three width-row faults runs the hyst deck 45 times. The ramps now move slowly only through a window round each trip point's limits (W1), 328 us of ramp instead of 1 ms, and the tran deck holds the ramp copies at their rails during the triangle run (W4). On one core, at tt, 27 C, 3.3 V on the extracted netlists, a hyst run fell from 4.19 to 1.78 s on SKY130 and from 3.14 to 1.45 s on IHP, and a tran run from 9.46 to 7.92 s and from 6.99 to 5.98 s. The tran run is now most of the rest, in its 105 us triangle at 15 ns steps. Clean-clone run at commit de42ed8 on two cores, with every fault of both kits: 1416 s in all, of which 205 s for the two .dc studies, 42 s of pytest, 514 s for IHP (376 s of rows, 137 s of ten faults) and 642 s for SKY130 (457 s of rows, 185 s of nine faults). Both sign-offs took 1156 s (19.3 minutes) against the share of 36 minutes. No row, condition, sample or fault was dropped. With the sizing tool, clean-clone run at commit 1f2b204 on two cores: 1757 s in all, of which 132 s for the 180 tables, 139 s for the sizing of both kits, 173 s for the studies, 85 s of pytest, 564 s for IHP (387 s of rows, 177 s of 13 faults) and 649 s for SKY130 (438 s of rows, 210 s of 12 faults), doc/notes.md, section CI run time.
    * - DR4
      - signoff runs LVS with Magic and netgen only, while the specification asks for the kit's KLayout LVS deck on SG13G2.
      - normal
@@ -45,8 +45,8 @@ The findings below come from the design review of the plan, held before design w
    * - DR7
      - A single INV1 nfet cannot be narrowed far enough for the narrowed-nfet fault without leaving the model's range.
      - normal
-     - INV1 is built from parallel unit devices, each a repeated instance without m=. On IHP the nfet is 2 units of 1 um and the pfet 5 units of 1.5 um.
-     - The unit form is in cells/schmitt_ihp.spice. The fault itself comes with the sizing tool (row paver:fault:inv1_nfet_narrowed).
+     - INV1 is built from parallel unit devices, each a repeated instance without m=, and the sizing tool keeps at least two nfet units. tests/faults/inv1_nfet_narrowed.patch removes one of the two, which leaves one unit of the kit's legal size, and the tool then predicts VH 2.5594 V at fs, 125 C, 3.465 V on SKY130 and 2.4957 V at sf, 125 C, 3.465 V on IHP.
+     - The faults inv1_nfet_narrowed (spec:vh) and inv1_nfet_narrowed_window (``make window``) on both kits, caught in ``signoff run`` on the tree of commit 5e5eb98. tests/test_schmitt.py::test_narrowed_nfet_fault_is_legal_and_leaves_the_window checks the planted unit against the kit's limits and the predicted VH against 2.45 V.
    * - DR8
      - A single ramp up and back still shows a width when its falling half is made rising, so the same-direction fault can pass.
      - normal
@@ -55,13 +55,13 @@ The findings below come from the design review of the plan, held before design w
    * - DR9
      - VH centred at 2.075 V puts VL at 1.5515 V at fs, 125 C, 3.465 V, over its limit.
      - serious
-     - Not done yet. The sizing that maximises the smallest margin to the four VH and VL limits belongs to the sizing tool (row paver:sizing:schmitt). The first-cut IHP sizes are not centred in this sense: the limits bind at fs, -40 C, 3.135 V (VH low, 132.5 mV of margin) and sf, 125 C, 3.465 V (VL high, 145.5 mV) in doc/study_ihp.md.
-     - signoff rows vh and vl at 45 conditions on both kits hold the limits themselves. The SKY130 first cut puts VH at 2.0465 V at tt, 27 C, 3.3 V, with 46.5 mV of margin at sf, -40 C, 3.135 V (VH low) and 41.5 mV at fs, 125 C, 3.465 V (VL high) in doc/study_sky130.md. The centring by the tool is covered by nothing yet.
+     - The sizing tool centres INV1's pfet count for its two nfet units: a continuous count, by bisection, that makes the smallest margin to the four VH and VL limits over the 45 conditions largest, and then the whole counts either side with two to four nfet units. Both kits take 5 pfet units. The tool predicts 45.0 mV at sf, -40 C, 3.135 V (VH low) and 38.2 mV at fs, 125 C, 3.465 V (VL high) on SKY130, where one pfet unit moves the smallest margin by about 60 mV (SZ5), and 127.7 mV and 145.4 mV on IHP.
+     - signoff rows vh and vl at 45 conditions on both kits. In ``signoff run`` on the tree of commit 5e5eb98: SKY130 VH 1.7955 V at sf, -40 C, 3.135 V and VL 1.5134 V at fs, 125 C, 3.465 V (45.5 and 36.6 mV of margin), IHP VH 1.8776 V at fs, -40 C, 3.135 V and VL 1.4046 V at sf, 125 C, 3.465 V. tests/test_schmitt.py::test_smallest_margin_in_both_orders holds the search to unequal margins in either order.
    * - DR10
      - INV1's channel length, not INV2, sets the delay (5.0 to 13.3 ns for L = 4 to 8 um on sky130).
      - normal
-     - Node A, INV1 and INV2 are budgeted together at 7 ns. On IHP INV1's length is 3.5 um, which leaves the width margin at 40 mV (doc/study_ihp.md) and keeps the delay inside the budget.
-     - signoff rows delay_rise and delay_fall at 45 conditions. IHP: ``signoff run signoff/schmitt_ihp.toml`` at commit 9937b58, with C extraction, gave 6.573 ns rising at ss, -40 C, 3.135 V, and the run with R and C on the tree of commit 94ed52d gave 6.548 ns there. SKY130: 7.607 ns rising at ss, 125 C, 3.135 V with R and C at commit 8452435, over the 7 ns budget and within the 10 ns limit (6.167 ns on the schematic). INV2 of two units costs 0.74 ns against one unit, which the rail check of DR13 needs, and a wider INV1 was slower (README, Status).
+     - The sizing tool takes INV1's length as the shortest at which some INV2 of 1 to 4 units keeps the width 40 mV above its limit at every condition, and then INV1 at one and two times its units with each such INV2, by the least gate area within 7 ns in an ngspice transient of the cell at ss, 3.135 V and the three temperatures. R2 draws current from INV2's output, so INV2's size moves the width: on SKY130 at L = 3.5 um the smallest width is 0.7293, 0.7369, 0.7394 and 0.7407 V with INV2 of 1 to 4 units. Both kits take INV2 of four units, at L = 3.5 um on SKY130 and 3 um on IHP. Twice INV1's units were slower on both kits (7.56 against 6.56 ns on SKY130).
+     - signoff rows delay_rise and delay_fall at 45 conditions. In ``signoff run`` on the tree of commit 5e5eb98 the longest rising delay was 8.721 ns on SKY130 (ss, 125 C, 3.135 V) and 6.34 ns on IHP (ss, -40 C, 3.135 V). On SKY130 that is over the 7 ns budget and within the 10 ns limit. The resistor unit, chosen after the delay, adds capacitance to node a, and the tool's own figure with the final unit is 7.01 ns on the schematic. tests/test_schmitt.py::test_predicted_delay_against_the_tran_deck holds the tool's delay to the tran deck within 10% on IHP.
    * - DR11
      - Nodesets on the outputs alone, and gmin or source stepping, let both copies of the bistable pair settle in one state.
      - serious
@@ -100,8 +100,8 @@ The findings below come from the design review of the plan, held before design w
    * - B1
      - signoff extracted capacitance only (the default ``parasitics = "c"``), while the specification asks for R and C. With ``"rc"`` at commit 9937b58 the hyst run at tt, 27 C, 3.3 V, sample 20 stopped with "Timestep too small" at the falling trip of the downward ramp (t = 623.717 us), so vh_spread, the three own 3-sigma rows and bistable_samples had no value.
      - serious
-     - ``parasitics = "rc"`` in signoff/schmitt_ihp.toml. ngspice gives up on a time point after itl4 Newton iterations. Runs of that sample with itl4 at 5, 99 and the default of 10 were identical, so ngspice applies at least 100. It then retries with a step cut by 8 from the last unconverged iterate, not from the last accepted point, and in that sample every retry failed down to 3.75e-19 s. A transient restarted from the last accepted point, with every node of the downward copy set by .ic, switched normally at VL = 1.2416 V, so the circuit has a solution there. Both transient decks now set ``itl4=1000``. The sample passed with itl4 at 101, 150, 300, 500 and 1000. Over 40 samples at tt, 27 C, 3.3 V (the hyst deck of commit 94ed52d on its R and C extraction, run with and without the option) it cut the rejected time points from 1366 to 429.
-     - IHP: every run of ``signoff run signoff/schmitt_ihp.toml`` with R and C (45 conditions of each deck and 120 samples). 900 samples of the hyst deck (300 at each of -40, 27 and 125 C, tt, 3.3 V) with R and C, through ``signoff sim``: before the option 899 of 900 runs gave a value (sample 20 at 27 C stopped), and with it on the tree of commit 94ed52d all 900 did. The worst figure of every row with C and with R and C is tabled in the README, section Extraction.
+     - ``parasitics = "rc"`` in signoff/schmitt_ihp.toml. ngspice gives up on a time point after itl4 Newton iterations. Runs of that sample with itl4 at 5, 99 and the default of 10 were identical, so ngspice applies at least 100. It then retries with a step cut by 8 from the last unconverged iterate, not from the last accepted point, and in that sample every retry failed down to 3.75e-19 s. A transient restarted from the last accepted point, with every node of the downward copy set by .ic, switched normally at VL = 1.2416 V, so the circuit has a solution there. Both transient decks now set ``itl4=1000``. The sample passed with itl4 at 101, 150, 300, 500 and 1000. Over 40 samples at tt, 27 C, 3.3 V (the hyst deck of commit 94ed52d on its R and C extraction, run with and without the option) it cut the rejected time points from 1366 to 429. The IHP hyst run at ff, 27 C, 3.135 V stopped the same way in one extraction of the tool-sized cell (time 177.5 us, at node xdown.vdd__label2xt9), and converged again in the same deck with trtol = 1, backward Euler, a 0.1 us maximum step, looser abstol and vntol, or rshunt = 1e12. Both transient decks now set rshunt = 1e12, a 1 Tohm resistor from every node to ground.
+     - IHP: every run of ``signoff run signoff/schmitt_ihp.toml`` with R and C (45 conditions of each deck and 120 samples). 900 samples of the hyst deck (300 at each of -40, 27 and 125 C, tt, 3.3 V) with R and C, through ``signoff sim``: before the option 899 of 900 runs gave a value (sample 20 at 27 C stopped), and with it on the tree of commit 94ed52d all 900 did. The worst figure of every row with C and with R and C is tabled in doc/notes.md, section Extraction. The 330 runs of that extraction, replayed with rshunt from their stored decks, all converged without a second attempt, and ``signoff run`` on the tree of commit 5e5eb98 ran every run of both kits.
    * - B2
      - The generator drew a layout without a word for an INV1 nfet of w = 0.1 um, under the kit description's w_min of 0.30 um, and the kit's PCells draw broken devices for some sizes.
      - serious
@@ -145,13 +145,13 @@ The findings below come from the design review of the plan, held before design w
    * - S2
      - The same review: the 0.5 V rail check cannot tell the coupling of the 1 ns input edges into m from a runaway. On the schematic, m overshoots VDD by 0.514 V (one INV2 unit) and 0.482 V (two units) at ff, 125 C, 3.135 V, by 0.490 V with two units at ff, 125 C, 3.465 V, and by 0.528 V with two units with ss transistors and low resistance at 125 C and 3.465 V, a crossing that the plan runs outside CI. The second INV2 unit costs 0.74 ns of rising delay at ss, 125 C, 3.135 V.
      - serious
-     - Open. The review proposes a 1.5 V check in the transient decks with m's overshoot printed as a figure of its own, and INV2 of one unit again. That eases a check that the plan sets, so it is not taken in this change. At the 45 specified conditions the two-unit cell passes the 0.5 V check in every run.
-     - Not covered. The crossing run (paver:study:crossings on signoff/pending) will meet the 0.528 V case.
+     - Taken with the third review's T1: a transient runs again when a node leaves the rails by more than 1 V, which no solution of the cell reaches, and the tran deck prints m's largest excursion past either rail as m_overshoot_v. INV2 is sized by the sizing tool, which takes four units on both kits.
+     - tests/test_benches.py: the rail check with node a 0.99 and 1.01 V past each rail, and the first-cut SKY130 cell with one INV2 unit at ss, 125 C, 3.465 V and ff, 125 C, 3.135 V without a second attempt (m 0.466 and 0.514 V over VDD). In ``signoff run`` on the tree of commit 5e5eb98 no transient of either kit took a second attempt, and m_overshoot_v was at most 0.328 V on SKY130 and 0.302 V on IHP, both at ff, 125 C, 3.465 V. The crossings are not run yet (paver:study:crossings).
    * - S3
      - The same review: the SKY130 first cut misses two of the plan's own design margins. The extracted rising delay of 7.607 ns at ss, 125 C, 3.135 V is over the 7 ns budget of DR10, and the extracted width of 0.73895 V at ff, 125 C, 3.135 V is 38.9 mV above 0.70 V, against the 40 mV the plan's sizing step asks for (41.0 mV in the plain study of the schematic).
      - normal
-     - Open, for the sizing tool (paver:sizing:schmitt). Both figures meet the specification's limits.
-     - signoff rows delay_rise and width, and doc/study_sky130.md.
+     - The sizing tool holds both goals. SKY130: INV1 at L = 3.5 um with INV2 of four units, a predicted smallest width of 0.7407 V at ff, 125 C, 3.135 V and a delay of 6.56 ns with the unit of the delay step.
+     - In ``signoff run`` on the tree of commit 5e5eb98 the extracted SKY130 width was 0.7405 V at ff, 125 C, 3.135 V, 40.5 mV above its limit. The extracted rising delay of 8.721 ns is still over the 7 ns budget (DR10), because the wider resistor units of T2 load node a.
    * - S4
      - The same review: with ``.option seed`` the mismatch draws of spe and hsa agree instance by instance, plain mode's do not, and the draws follow the order of the instances in a deck. The study's one-cell .dc deck therefore cannot reproduce signoff's sample k, whose deck holds four copies of the cell.
      - normal
@@ -170,7 +170,7 @@ The findings below come from the design review of the plan, held before design w
    * - W2
      - The same review: a trip point outside its window is read on the fast part of the ramp. An ideal stand-in cell with trip points on both sides of every window edge read at most 8 mV off outside the window (VL 1.7319 V against 1.7242 V) and within 0.02 mV just inside (1.6007 V). The real cells on a plain 88 V/ms ramp with 0.3 us steps read VH 13 to 19 mV low and VL 8 to 23 mV high.
      - sound
-     - None needed. The error is under 30 mV against the window's 150 mV margin, so an out-of-limit trip point cannot read as in-limit. A figure read outside its window is not a DC value, and the README says so.
+     - None needed. The error is under 30 mV against the window's 150 mV margin, so an out-of-limit trip point cannot read as in-limit. A figure read outside its window is not a DC value, and doc/notes.md, section Benches, says so.
      - The review's runs. No test holds it.
    * - W3
      - The same review: a same-direction patch that keeps the old 1 ms upward ramp in the 328 us run never crosses VL, so the measure fails and the run is voided instead of failing the width row.
@@ -187,3 +187,58 @@ The findings below come from the design review of the plan, held before design w
      - minor
      - Open, for the 1.8 V variant (paver:variant:schmitt_1v8), whose limits will need windows of their own.
      - Not covered.
+   * - T1
+     - The third review: the 0.5 V runaway bound of DR13 takes the 1 ns edge's coupling into m for a failed step. m rose 0.467 V over VDD with one INV2 unit and 0.482 V with two on the SKY130 schematic, and 0.528 V at a crossing, while the runaways seen were tens of volts or more.
+     - serious
+     - A runaway is a node more than 1 V past a rail in both transient decks, and the tran deck prints m_overshoot_v. The plan and S2 were corrected with it. On IHP the HV devices are specified for VGS up to 3.3 V, so INV2's gate sees VDD plus m's overshoot at each edge, 3.77 V at ff, 125 C, 3.465 V.
+     - As S2.
+   * - T2
+     - The third review: a 40-sample 3-sigma row rests on its draw. The own row width_low_3sigma on the first-cut SKY130 cell at ff, 125 C, 3.135 V read 0.7198 V with signoff's seeds 1 to 40, 0.7099 V with seeds 9401 to 9440 and 0.7121 V from 200 samples, so its true margin was about 12 mV, not 20 mV.
+     - normal
+     - The sizing tool predicts each 3-sigma figure from the mismatch of INV1 and of R1/R2 and takes the narrowest resistor unit whose mean less 3 sigma keeps 20 mV to each binding limit (DR2). The 40-sample rows check the prediction.
+     - In ``signoff run`` on the tree of commit 5e5eb98 width_low_3sigma read 0.72481 V on SKY130 and 0.72439 V on IHP, against the tool's 27.1 and 22.8 mV past the limit. A draw of 200 samples with fresh seeds at each binding condition was not run in this change.
+   * - SZ1
+     - The review of the sizing tool (issue 5), by one reviewer who had the requirements, the plan and the change: the sizing in ``make check`` and the three table widths cost about 5 minutes on two cores that no line of the CI budget holds (95 s for IHP and 82 s for SKY130 with two workers, about 6 CPU minutes for the 180 tables).
+     - serious
+     - The final delays run at the ss corner's nine conditions instead of all 45, and .ci/run prints the sizing's time as a stage of its own. The resistor ratio's 100 samples stay, since they take about 20 s of CPU a kit.
+     - The stage times of the clean-clone CI run (DR3).
+   * - SZ2
+     - The same review: the delay step took the INV1 of the margin search alone, and fell back to the fastest without a word, even past the 10 ns limit.
+     - normal
+     - INV1 at one and two times its units is tried with each INV2 that keeps the width goal, a cell over the delay limit of the limits file stops the sizing, and a missed 7 ns goal is written in the report's steps.
+     - The steps of doc/sizing_ihp.md and doc/sizing_sky130.md. No test plants a cell that misses the delay limit in the search itself.
+   * - SZ3
+     - The same review: ``size`` wrote the netlist without checking the final design against the limits.
+     - normal
+     - The final trip points, delays and VH 3 sigma are held to the limits file, and a cell past one is an error that writes no netlist.
+     - tests/test_schmitt.py::test_sized_cell_past_a_limit_fails, with delays of 9.999 and 10.001 ns and a VH 3 sigma of 59.9 and 60.1 mV in each combination.
+   * - SZ4
+     - The same review: a device table was chosen by exact width, so an INV1 nfet of 1.0000001 um fell back to the 2 um table and moved VH by 20 mV on SKY130.
+     - normal
+     - Widths match a table within 1e-6 um, and an INV1 width without a table of its own is an error. Only INV2 is scaled from the 2 um table.
+     - tests/test_schmitt.py::test_inv1_width_without_a_table_fails, with 1.2 um and 1.0000001 um.
+   * - SZ5
+     - The same review: one pfet unit of INV1 moves the smallest VH and VL margin by about 60 mV on SKY130 (2.5, 38.2 and -23.9 mV for 4, 5 and 6 units), more than the margin itself, so no finer trim is left if the layout moves the centre.
+     - minor
+     - Open. A finer pfet trim unit or more nfet units would give finer steps, and the trimmed hysteresis option (paver:option:trimmed_hysteresis) is still to be designed.
+     - Not covered.
+   * - SZ6
+     - The same review: ``predict --vdd 0`` printed zeros, a negative or NaN supply, ``--workers 0`` and a missing tables folder in the predict bench gave tracebacks.
+     - minor
+     - A supply outside 1 to 3.5 V (the tables' span) and fewer than one worker are errors, and the predict bench reports a table or unit error as a failed bench.
+     - tests/test_schmitt.py::test_supply_outside_the_tables_fails (0, 0.999, 3.501 V and NaN) and test_no_workers_fails.
+   * - SZ7
+     - The same review: the report held the delay to 10 ns and the VH 3 sigma to 60 mV as written constants, so a limits file given with ``--limits`` changed only the trip-point rows.
+     - minor
+     - Both limits are read from the limits file (the delay rows and three times the vh_spread sigma).
+     - tests/test_schmitt.py::test_limits_without_a_delay_row_fail and test_sized_cell_past_a_limit_fails.
+   * - SZ8
+     - The same review: a sizing worker holds about 0.7 GB, since every table is loaded in double precision with all five quantities, and only ID is used.
+     - minor
+     - Open. With two workers in CI that is about 1.4 GB of the 24 GB.
+     - Not covered.
+   * - SZ9
+     - The same review: the resistor curves were stored under the tables folder by width, length, corner and temperature only, so other models or voltages would have read a stale curve, and the cell rule of the Makefile named too few sources.
+     - minor
+     - Each stored curve is named by a hash of its deck with the model cards, ``make tables`` removes the stored curves, and the cell rule names every source that the sizing reads.
+     - tests/test_schmitt.py::test_garbled_resistor_curve_fails. No test changes the models.

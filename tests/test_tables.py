@@ -132,3 +132,25 @@ def test_garbled_sweep_output_fails(tmp_path):
         with pytest.raises(tables.TableError, match="has no column"):
             tables.read_table(tmp_path / "renamed.txt", kit, "nfet")
         assert column in names
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_unit_width_table_against_a_run_of_that_device(kit_name, tmp_path):
+    # the 1 um table is its own sweep, not the 2 um table halved: on sky130 a 1 um nfet carries 8% less a um
+    kit = kits.load(kit_name)
+    (tmp_path / kit_name).mkdir()
+    table = tables.Table(tables.build(kit_name, "nfet", "tt", 27, tmp_path, w=1.0))
+    wide = tables.load(tmp_path, kit_name, "nfet", "tt", 27, 1.0)
+    assert wide.w == table.w == 1.0
+    model = kit["devices"]["nfet"]
+    body = (f"vg g 0 1.6\nvd d 0 1.6\nxm d g 0 0 {model} w={units.dimension(kit, 1.0)} l={units.dimension(kit, 4.0)}\n"
+            ".control\nop\nlet current = abs(i(vd))\nprint current\n.endc")
+    found = spice.values(spice.run(kit, spice.Corner("tt", 27, 3.3), body, tmp_path / "op"))
+    # the sweep and the .op each converge to ngspice's reltol of 1e-3, and the 2 um table halved is 2% (IHP) and
+    # 8% (sky130) off
+    assert table.at("id", 4.0, 1.6, 1.6) == pytest.approx(found["current"], rel=2e-3)
+
+
+def test_table_of_a_width_not_swept_fails(folder):
+    with pytest.raises(tables.TableError, match="no tables of devices 1.2 um wide"):
+        tables.load(folder, "sky130", "nfet", "tt", 27, 1.2)

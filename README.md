@@ -1,6 +1,6 @@
 # paver
 
-paver sizes, draws and characterises a resistor-feedback Schmitt trigger for 3.3 V mixed-signal blocks on IHP SG13G2 and SKY130. The trigger is two inverters in series. R1 (one unit) runs from the input to node `a`, INV1 drives node `m`, INV2 drives the non-inverting output, and R2 (four units in series) feeds the output back to `a`. The ideal thresholds are VH = Vinv (1 + R1/R2) and VL = VH - VDD R1/R2. Both layouts are written with klayout.db by one generator, from the kit's PCells on IHP and from the project's own primitives on SKY130. signoff proves the DC trip points, the width, the delays, the triangle shifts and the bistable pair with ngspice on the extracted netlist at tt, ss, ff, sf and fs, at -40, 27 and 125 C and at 3.135, 3.3 and 3.465 V. The VH spread is measured from 40 mismatch samples at tt and 3.3 V, and at the three conditions where the VH, VL and width limits bind. The two prediction rows are not measured yet, because the sizing tool is not built.
+paver sizes, draws and signs off a resistor-feedback Schmitt trigger for 3.3 V mixed-signal blocks on IHP SG13G2 and SKY130. The trigger is two inverters in series. R1 (one unit) runs from the input to node `a`, INV1 drives node `m`, INV2 drives the non-inverting output, and R2 (four units in series) feeds the output back to `a`, so that the thresholds are VH = Vinv (1 + R1/R2) and VL = VH - VDD R1/R2 in the limit of infinite gain. paver's sizing tool sets the inverters and the resistor unit from device tables of each kit, one generator draws both layouts with klayout.db, and signoff proves every row of the specification with ngspice on the extracted netlist at tt, ss, ff, sf and fs, at -40, 27 and 125 C and at 3.135, 3.3 and 3.465 V.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -9,168 +9,88 @@ paver sizes, draws and characterises a resistor-feedback Schmitt trigger for 3.3
 | vdd | supply | 3.3 V |
 | vss | supply | ground and substrate |
 
-## Requirements
-
-- Python 3.11 with numpy, scipy, pandas, klayout and pytest
-- ngspice 45, KLayout 0.30, Magic 8.3 and netgen
-- the process kits under `$PDK_ROOT` (ihp-sg13g2, sky130A)
-- the installed `signoff` command, which runs DRC, LVS, extraction and every specification row on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
-
-## Layout
-
-The transistors stand in two rows, the nfets below the pfets, and each row lies between two tie rows: a substrate tie under the nfets, a substrate and a well tie row between the two rows, and a well tie over the pfets. A row is at most as tall as keeps every point of its diffusion within the kit's tie reach of a tie of its kind (`tie_reach` in the kit description, 10 um on IHP). The resistor array stands beside the transistors between two substrate strips as wide as the array. No routing metal crosses a resistor body, so every unit sees the same metal. Every via of the routing on vdd, vss and out has a second cut beside it, and every gate has at least two contacts. `make ties`, `make cuts` and `make centroid` check these properties in the GDS.
-
-| Figure | commit 9937b58 | commit eb2ba81 |
-|---|---|---|
-| size | 30.26 x 29.70 um | 30.32 x 32.70 um |
-| area | 898.72 um2 | 991.62 um2 |
-| largest distance from nfet diffusion (N+) to a substrate tie | 4.70 um | 2.91 um |
-| largest distance from pfet diffusion (P+) to a well tie | 18.11 um | 9.37 um |
-| largest distance from a resistor body to a substrate tie | 34.32 um | 15.19 um |
-| Via1 and Via2 on vdd, vss and out without a second cut | 42 | 0 |
-| gates with a single contact | 4 | 0 |
-| routing metal over a resistor body, least and most of the seven units | 0 and 5.12 um2 (Metal3) | 0 and 0 |
-
-The distances are those printed by `python -m paver.layout.ties` on each GDS, the cuts are counted by `python -m paver.layout.cuts`, the metal over the units is printed by `python -m paver.layout.centroid` (Metal2 covered 1.42 um2 of one dummy and 0.27 um2 of the other at commit 9937b58), and the area is signoff's figure schmitt.area_um2.
-
-On SKY130 the same generator places the same rows, ties and array. The nfet_g5v0d10v5 and pfet_g5v0d10v5 transistors, the res_xhigh_po units, the taps and the vias are drawn by src/paver/layout/primitives_sky130.py from the rules of the kit's Magic and KLayout technology files, each value named by its rule in src/paver/kits/sky130.toml. The tie reach there is 15 um (LU.2 and LU.3 of Magic's full rules). The routing runs on met2 and met3 above met1. The figures of build/gds/schmitt_sky130.gds at commit 8452435, from the same commands:
-
-| Figure | SKY130, commit 8452435 |
-|---|---|
-| size | 23.30 x 23.38 um |
-| area | 544.75 um2 |
-| largest distance from nfet diffusion to a substrate tap | 2.67 um |
-| largest distance from pfet diffusion to a well tap | 7.36 um |
-| largest distance from a resistor body to a substrate tap | 9.66 um |
-| mcon, via1 and via2 on vdd, vss and out without a second cut | 0 |
-| gates with a single contact | 0 |
-
-## Extraction
-
-signoff extracts each layout with Magic, wire resistance and capacitance both (`parasitics = "rc"` in both configurations), and every row is simulated on that netlist. Magic's IHP technology gives poly, diffusion and NWell no sheet resistance, so the extracted resistors are those of the metals, the cuts and the substrate, which it takes at 3 kOhm/sq under the device and resistor bodies. The netlist holds resistors of up to 7.6 kOhm, which come from the reduction of Magic's resistor tree to a mesh or lie in that substrate. Solved as a network, the extraction of the layout of commit 9937b58 puts every device terminal on metal within 88 Ohm of its port (a, m and out within 65 Ohm, vdd within 37 Ohm), and only the bulk terminals of the nfets and resistors, reached through the substrate, lie up to 2.8 kOhm from vss. The study (`make study`) runs plain ngspice on the pre-layout schematic.
-
-The worst figure of each row with capacitance alone and with R and C, from `signoff run signoff/schmitt_ihp.toml` on the tree of commit 94ed52d and from the same run with `parasitics = "c"` (spec rows only), is given below, with the same run on the tied layout of commit eb2ba81 (section Layout) in the last column.
-
-| Row | C only | R and C | Where | R and C, eb2ba81 | R and C, de42ed8 |
-|---|---|---|---|---|---|
-| vh, lowest | 1.8822 V | 1.8822 V | fs, -40 C, 3.135 V | 1.8822 V | 1.8825 V |
-| vl, highest | 1.4044 V | 1.4047 V | sf, 125 C, 3.465 V | 1.4044 V | 1.4046 V |
-| width, smallest | 0.74045 V | 0.73776 V | ff, 125 C, 3.135 V | 0.73994 V | 0.73985 V |
-| vh_spread, sigma | 3.32 mV | 3.29 mV | tt, 3.3 V (27 C with C, -40 C with R and C) | 3.55 mV (125 C) | 3.58 mV (27 C) |
-| delay_rise | 6.573 ns | 6.548 ns | ss, -40 C, 3.135 V | 6.622 ns | 6.622 ns |
-| delay_fall | 5.548 ns | 5.504 ns | ss, -40 C, 3.135 V | 5.585 ns | 5.585 ns |
-| tran_vh | 6.569 mV | 6.591 mV | 125 C, 3.465 V (fs with C, ss with R and C) | 6.435 mV (ss, -40 C, 3.465 V) | 6.595 mV (ss, 125 C, 3.3 V) |
-| tran_vl | 6.447 mV | 6.189 mV | ss, 125 C (3.3 V with C, 3.135 V with R and C) | 6.36 mV (ss, 125 C, 3.465 V) | 6.264 mV (ss, 125 C, 3.3 V) |
-| bistable | 3.1179 V | 3.1161 V | ff, 125 C, 3.135 V | 3.1169 V | 3.1169 V |
-| vh_low_3sigma | 1.8729 V | 1.8728 V | fs, -40 C, 3.135 V | 1.8727 V | 1.8725 V |
-| vl_high_3sigma | 1.4165 V | 1.4168 V | sf, 125 C, 3.465 V | 1.4146 V | 1.4147 V |
-| width_low_3sigma | 0.72328 V | 0.72206 V | ff, 125 C, 3.135 V | 0.72522 V | 0.72484 V |
-| bistable_samples | 3.2851 V | 3.2836 V | tt, 125 C, 3.3 V, sample 19 | 3.2843 V (sample 3) | 3.2843 V (sample 3) |
-
-The last column is from `signoff run` in the clean-clone CI run at commit de42ed8, with the windowed ramps of section Benches. The ramp moves up to 1 mV a time step and the runs take different steps, so a difference of about 1 mV in a trip point is of the order of the bench's resolution. The width at ff, 125 C, 3.135 V is 2.7 mV smaller with R and C.
-
-The IHP extraction does not repeat exactly. The two clean-clone CI runs at commits de42ed8 and 7fa50d0 and a third run of the same tree extracted identical layouts into the same 139 wiring resistors with the same values on each net, but the nodes of the resistor meshes were named differently and the device terminals attached to differently named nodes. Whether the three networks are the same was not checked. At the same condition the IHP figures of the two CI runs differ by up to 0.84 mV in a trip point and 0.99 mV in the width, about one step of the ramp, by up to 1.16 mV in a triangle shift (tran_vl at fs, 27 C, 3.465 V, 5.46 and 4.30 mV), by 1 ps in a delay and by 0.06 mV in the VH sigma. The SKY130 extraction was the same file in all three runs.
-
-Magic's SKY130 technology extracts the sheet resistance of every conductor, diffusion and poly included, and the R and C extraction of the SKY130 cell at commit 8452435 holds 58.87 fF and 275 resistors of wiring (signoff's figure schmitt.wiring_fF). Magic names the resistor units sky130_fd_pr__res_xhigh_po_1p41 with l = 13.5 um, the kit's wrapper of sky130_fd_pr__res_xhigh_po at w = 1.41 um, so the units simulate as drawn. The worst figure of each row from `signoff run signoff/schmitt_sky130.toml` on the tree of commit 8452435, against the same bench on the schematic where it was run (`signoff sim --schematic` on the same tree):
-
-| Row | Worst, R and C | Where | Margin | Schematic | R and C, de42ed8 |
-|---|---|---|---|---|---|
-| vh, lowest | 1.7967 V | sf, -40 C, 3.135 V | 46.7 mV | 1.7967 V | 1.7965 V |
-| vl, highest | 1.5104 V | fs, 125 C, 3.465 V | 39.6 mV | 1.5083 V | 1.5104 V |
-| width, smallest | 0.73895 V | ff, 125 C, 3.135 V | 38.9 mV | 0.74103 V | 0.73891 V |
-| vh_spread, sigma | 5.22 mV | tt, 125 C, 3.3 V | 14.8 mV | 5.40 mV | 5.23 mV |
-| delay_rise | 7.607 ns | ss, 125 C, 3.135 V | 2.39 ns | 6.167 ns | 7.607 ns |
-| delay_fall | 6.033 ns | ss, 125 C, 3.135 V | 3.97 ns | 4.855 ns | 6.033 ns |
-| tran_vh | 8.53 mV | ss, 27 C, 3.135 V | 21.5 mV | 6.957 mV | 8.618 mV (ss, 125 C, 3.3 V) |
-| tran_vl | 7.959 mV | ss, 125 C, 3.465 V | 22.0 mV | 7.091 mV (3.3 V) | 7.899 mV |
-| bistable | 3.1110 V | ff, 125 C, 3.135 V | 0.311 V | 3.1151 V | 3.1110 V |
-| vh_low_3sigma | 1.7838 V | sf, -40 C, 3.135 V | 33.8 mV | 1.7830 V | 1.7837 V |
-| vl_high_3sigma | 1.5245 V | fs, 125 C, 3.465 V | 25.5 mV | 1.5206 V | 1.5244 V |
-| width_low_3sigma | 0.71976 V | ff, 125 C, 3.135 V | 19.8 mV | 0.72280 V | 0.71987 V |
-| bistable_samples | 3.2778 V | tt, 125 C, 3.3 V, sample 21 | 0.478 V | 3.2817 V (sample 30) | 3.2778 V (sample 21) |
-
-The last column is from `signoff run` in the clean-clone CI run at commit de42ed8, with the windowed ramps of section Benches, in which 2 of the 330 runs needed a second attempt (hyst at sf, -40 C, 3.135 V, sample 29, and tran at ss, 27 C, 3.465 V) and none a third. The schematic column comes from `signoff sim signoff/schmitt_sky130.toml hyst --schematic --samples 40` and `signoff sim signoff/schmitt_sky130.toml tran --schematic` on the tree of commit 5e5c94b. The delays grow by about a quarter with R and C.
-
-## Device tables
-
-paver.tables sweeps each 3.3 V transistor of both kits (nfet_g5v0d10v5 and pfet_g5v0d10v5, sg13_hv_nmos and sg13_hv_pmos) at every corner and at -40, 27 and 125 C. One finger 2 um wide is swept at each length from the kit's shortest to 8 um, over VGS in 25 mV steps and VDS in 50 mV steps from 0 to 3.3 V, with source and body at 0 V. ID, gm, gds, the model's Vth and the gate capacitance are stored in build/tables, and `Table.at` interpolates them and the derived ID/W, gm/ID, gm/gds and fT linearly in L, VGS and VDS. `Table.at_gm_id` reads any of them at a given gm/ID on the strong-inversion side of its peak. A look-up past the grid fails. The SKY130 runs load the models as signoff does, with `.option wnflag=1` and spe mode (DR6). paver.units measures the cell's resistor unit (value with 0.1 V across it, sheet and head resistance from three lengths, change from 0.1 to 3.3 V across it) at the same conditions, and the mismatch sigma of one unit and of R1 / R2 from 100 seeded samples at tt, 27 C. doc/device_tables.rst holds the figures at one reference bias.
-
-| Figure at tt, 27 C | SKY130 | IHP SG13G2 |
-|---|---|---|
-| unit value | 19.989 kOhm | 19.998 kOhm |
-| sheet, head | 2082.7 Ohm/sq, 24.2 Ohm | 1416.7 Ohm/sq, 40.0 Ohm |
-| change from 0.1 to 3.3 V | -0.64% | +0.002% |
-| mismatch sigma, unit and R1 / R2 | 1.04%, 1.20% | 0.67%, 0.77% |
-
-tests/test_tables.py holds the model's Vth to the extrapolation at the largest gm (VDS 50 mV) within 0.1 V, and gm and gds to central differences of ID from a second sweep within 1% and 2%. tests/test_units.py holds the sheet, head and unit value to a hand calculation from each kit's model file within 2%. In ngspice the body of sky130_fd_pr__res_xhigh_po does not follow its temperature coefficient. Its value is an expression of the voltage across it, and ngspice drops tc1 and tc2 of such a resistor, so the unit moves by 0.1% from -40 to 125 C, where the model file gives -33%. The same holds in signoff's runs. The trigger's trip points rest on the ratio of equal units, which no common coefficient moves, but a bias current set by one resistor (the op-amps' reference) would see none of it. The test of this case is a listed expected failure. IHP's mismatch library draws its factors with a mean of 1 rather than 0, so the IHP samples average 0.6% above the nominal value, and the sigmas are not affected.
-
-On this machine `make bench-tables` on the tree of commit 3c08c63 built the 60 tables of both kits in 9.4 s on 8 workers, and a look-up took 0.12 to 0.13 ms (8000 a second), against 0.16 s (SKY130) and 0.05 s (IHP) for one ngspice .op of the same device, model load included.
-
-## Benches
-
-Both kits share the sign-off decks in benches/. signoff runs each deck on the extracted netlist at every corner, temperature and supply of a row, and on each mismatch sample.
-
-| Deck | Figures | Method |
-|---|---|---|
-| hyst.sp | vh, vl, width, gap_v | Two copies of the cell in one transient, one ramped up from 0 V and one down from VDD, each from its own operating point. A trip point is the input where out crosses VDD/2. Then two more copies at vin = 1.65 V in one .op, with nodesets at the low and the high state, and gap_v is the difference of their outputs. |
-| tran.sp | vh_shift_mv, vl_shift_mv, rise_ns, fall_ns | The same ramp pair for the DC reference, then 1 ns edges from rail to rail and a 10 kHz triangle at 15 ns steps (1 mV of the triangle), with the ramp copies held at their starting rails. |
-
-Each ramp moves at 3.3 V/ms, 1 mV a 0.3 us time step, through a window 150 mV past both limits of its trip point (1.6 to 2.55 V rising, 1.7 to 0.75 V falling), and covers the rest in 20 us on each side, so a ramp run lasts 328 us. A trip point outside its window is read to within about 25 mV. That is no DC value, but it cannot bring an out-of-limit trip point inside the limits. Each transient runs again, at most twice, when a node leaves the rails (see Status).
+Nodes `a` and `m` are labelled in the layout, so that benches can probe them.
 
 ## Use
 
-On a fresh machine, from the repository's root:
+paver needs Python 3.11 with numpy, scipy, pandas, klayout and pytest, ngspice 45, KLayout 0.30, Magic 8.3, netgen, the process kits under `$PDK_ROOT` (ihp-sg13g2, sky130A) and the installed `signoff` command. On a fresh machine, from the repository's root:
 
-    make          # device tables, layouts and studies, then sign-off of each kit
+    make          # device tables, sizing, layouts and studies, then sign-off of each kit
     make check    # pytest, then signoff run for each kit, then signoff/pending
 
-`.ci/run` installs the Debian and Python packages that these need (Python packages go into a virtual environment under build/), builds the device tables, the layouts and the .dc studies, and runs `make check` with an empty HOME. signoff compares each committed study and the device table report in doc/ with the ones just built. It prints the wall time of each stage.
-
-On a clean clone held to two cores of an 8-core machine (`taskset -c 0,1`), with an empty HOME and nothing else on those cores, the run of 2026-12-25 at commit de42ed8 took 1416 s: 13 s of installs and layouts, 205 s for the two .dc studies, 42 s of pytest, 514 s for schmitt_ihp (376 s of specification rows and 137 s of its ten planted faults) and 642 s for schmitt_sky130 (457 s of rows and 185 s of its nine faults). That is 24 minutes of the 50-minute budget, and the two sign-offs take 19.3 of the 36 minutes that the plan gives the Schmitt trigger. The run at commit 638fb92, which adds the device tables, took 1491 s: 13 s of installs and layouts, 47 s for the tables of both kits, 186 s for the studies, 55 s of pytest, 507 s for schmitt_ihp (361 s of rows, 145 s of faults) and 682 s for schmitt_sky130 (486 s of rows, 195 s of faults). The run at commit 1ab0104, with the 1 ms ramps and without the SKY130 faults, took 1993 s (893 s for schmitt_ihp and 851 s for schmitt_sky130). On one core, one run at tt, 27 C, 3.3 V on the extracted netlists takes 1.78 s (hyst) and 7.92 s (tran) on SKY130 and 1.45 s and 5.98 s on IHP, against 4.19, 9.46, 3.14 and 6.99 s with the 1 ms ramps. doc/design_review.rst (DR3) gives the accounting.
-
-Other targets:
+signoff runs DRC, LVS, R and C extraction, every row of the specification and the planted faults, and prints one line a check. Its last line is the verdict: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. `make check` prints signoff/pending last. `.ci/run` installs the Debian and Python packages (the latter into a virtual environment under build/), builds the tables, the sized cells, the layouts and the studies, and runs `make check` with an empty HOME, printing the wall time of each stage.
 
 | Target | Result |
 |---|---|
+| `make tables` | build/tables: transistor tables and resistor unit figures of both kits |
+| `make cells` | build/cells: each kit's cell netlist and sizing report, from the sizing tool |
+| `make sizing` | cells/schmitt_*.spice and doc/sizing_*.md, copied from build/cells |
 | `make layout` | build/gds/schmitt_ihp.gds and build/gds/schmitt_sky130.gds |
 | `make signoff` | `signoff run` of signoff/schmitt_ihp.toml and signoff/schmitt_sky130.toml |
-| `make centroid`, `make ties`, `make cuts` | the array's matching, the tie distances and the second cuts, checked in both GDS files |
-| `make test-agreement` | the study's .dc trip points against signoff's ramp at tt on both kits, and on SKY130 also at sf, fs, ss and ff |
-| `make study` | doc/study_ihp.md and doc/study_sky130.md, the .dc study at every condition and the mismatch spread at the binding conditions (outside CI) |
-| `make tables` | build/tables: the transistor tables and the resistor unit figures of both kits, and their report |
-| `make table-report` | doc/device_tables.rst, the report of the tables (signoff compares it with the one just built) |
-| `make bench-tables` | time to build every table with every core, and look-ups a second against one ngspice .op |
-| `make test` | pytest alone |
+| `make centroid`, `make ties`, `make cuts` | the array's matching, the tie distances and the second cuts in both GDS files |
+| `make window` | the tool's predicted trip points of each committed cell at every condition, against the limits |
+| `make study` | doc/study_*.md, the plain .dc study at every condition and the mismatch at the binding conditions |
+| `make table-report` | doc/device_tables.rst |
+| `make test`, `make test-agreement`, `make test-prediction` | pytest, the study against signoff's ramp, the prediction tests |
+| `make bench-tables` | time to build every table, and look-ups a second |
 | `make pending` | prints signoff/pending |
 
-Everything under build/ is generated and never committed.
+signoff compares the committed cell netlists, sizing reports, studies and table report with the ones just built. Everything under build/ is generated and never committed.
+
+## Results
+
+Both kits end in `SIGNOFF PASS` in the clean-clone CI run at commit 1f2b204 (two cores, `taskset -c 0,1`, empty HOME), with every planted fault caught, 13 on IHP and 12 on SKY130. Each row's worst figure over its conditions and samples, on the netlist that Magic extracts with R and C:
+
+| IHP SG13G2 | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| vh | at least 1.75, at most 2.4 V | 1.8776 V | fs, -40 C, 3.135 V | 127.6 mV |
+| vl | at least 0.9, at most 1.55 V | 1.4046 V | sf, 125 C, 3.465 V | 145.4 mV |
+| width | at least 0.7, at most 0.95 V | 0.74109 V | ff, 125 C, 3.135 V | 41.1 mV |
+| vh_spread | at most 0.02 V | 0.0043603 V | tt, 125 C, 3.3 V, sigma of 40 samples | 15.6 mV |
+| delay_rise | at most 10 ns | 6.34 ns | ss, -40 C, 3.135 V | 3.66 ns |
+| delay_fall | at most 10 ns | 5.556 ns | ss, -40 C, 3.135 V | 4.444 ns |
+| tran_vh | at most 30 mV | 7.586 mV | ss, 125 C, 3.135 V | 22.41 mV |
+| tran_vl | at most 30 mV | 7.64 mV | sf, 125 C, 3.465 V | 22.36 mV |
+| bistable | at least 2.8 V | 3.1256 V | ff, 125 C, 3.135 V | 325.6 mV |
+| area | at most 3000 um2 | 1069.9 um2 | the bounding box of schmitt | 1930 um2 |
+| predict_vh | at most 60 mV | 0.154 mV | tt | 59.85 mV |
+| predict_vl | at most 60 mV | 0.359 mV | tt | 59.64 mV |
+| vh_low_3sigma | at least 1.75 V | 1.8649 V | fs, -40 C, 3.135 V, mean and 3 sigma of 40 samples | 114.9 mV |
+| vl_high_3sigma | at most 1.55 V | 1.417 V | sf, 125 C, 3.465 V, mean and 3 sigma of 40 samples | 133.0 mV |
+| width_low_3sigma | at least 0.7 V | 0.72437 V | ff, 125 C, 3.135 V, mean and 3 sigma of 40 samples | 24.4 mV |
+| bistable_samples | at least 2.8 V | 3.2918 V | tt, 125 C, 3.3 V, sample 4 | 491.8 mV |
+
+| SKY130 | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| vh | at least 1.75, at most 2.4 V | 1.7955 V | sf, -40 C, 3.135 V | 45.5 mV |
+| vl | at least 0.9, at most 1.55 V | 1.5134 V | fs, 125 C, 3.465 V | 36.6 mV |
+| width | at least 0.7, at most 0.95 V | 0.7405 V | ff, 125 C, 3.135 V | 40.5 mV |
+| vh_spread | at most 0.02 V | 0.0039247 V | tt, 125 C, 3.3 V, sigma of 40 samples | 16.1 mV |
+| delay_rise | at most 10 ns | 8.721 ns | ss, 125 C, 3.135 V | 1.279 ns |
+| delay_fall | at most 10 ns | 7.184 ns | ss, 125 C, 3.135 V | 2.816 ns |
+| tran_vh | at most 30 mV | 10.651 mV | sf, 125 C, 3.135 V | 19.35 mV |
+| tran_vl | at most 30 mV | 10.104 mV | ss, 125 C, 3.135 V | 19.9 mV |
+| bistable | at least 2.8 V | 3.1229 V | ff, 125 C, 3.135 V | 322.9 mV |
+| area | at most 3000 um2 | 1167.6 um2 | the bounding box of schmitt | 1832 um2 |
+| predict_vh | at most 60 mV | 1.005 mV | tt | 58.99 mV |
+| predict_vl | at most 60 mV | 0.235 mV | tt | 59.77 mV |
+| vh_low_3sigma | at least 1.75 V | 1.7848 V | sf, -40 C, 3.135 V, mean and 3 sigma of 40 samples | 34.8 mV |
+| vl_high_3sigma | at most 1.55 V | 1.5229 V | fs, 125 C, 3.465 V, mean and 3 sigma of 40 samples | 27.1 mV |
+| width_low_3sigma | at least 0.7 V | 0.72481 V | ff, 125 C, 3.135 V, mean and 3 sigma of 40 samples | 24.8 mV |
+| bistable_samples | at least 2.8 V | 3.2889 V | tt, 125 C, 3.3 V, sample 10 | 488.9 mV |
+
+The tran deck also prints m_overshoot_v, the largest excursion of node m past a rail at the 1 ns input edges. It was at most 0.302 V on IHP (ff, 125 C, 3.465 V) and 0.328 V on SKY130 (ff, 125 C, 3.465 V). On IHP the HV devices are specified for VGS up to 3.3 V (SG13G2 process specification, section HV-NMOS), so INV2's gate sees VDD plus this overshoot at each edge, 3.77 V there. The SKY130 rising delay is over the plan's 7 ns budget and within the 10 ns limit (design review, DR10).
 
 ## Status
 
-Both cells are drawn, and signoff runs DRC (the kit's KLayout deck, and on SKY130 also Magic's full rules), LVS, extraction and every row on each. Planted faults (tests/faults) are run by signoff on every sign-off, ten on IHP and nine on SKY130, and each must be caught: R2 moved to node m and R1 of two units (width row), both ramps upward (width row) with both study sweeps upward (the study's test), node a strapped to out and an R2 joint cut (LVS), a poly space cut (DRC), an end dummy deleted and both dummies tied to out (the centroid check, `make centroid`), and on IHP the tie rows between the nfets and the pfets removed (`make ties`). One patch serves both kits except for the poly space. On IHP the second nfet of INV1 moves 0.7 um towards the first. On SKY130 the project's transistor primitive draws each gate head in two halves with a 0.07 um slit between them (poly.2 asks for 0.21 um). The tie rows are not a SKY130 fault, because without them the cell still meets the kit's 15 um reach (13.60 um from pfet diffusion to a well tie). tests/test_faults.py builds each layout fault in a copy of the generator and finds it in the GDS: the short, the open, the narrowed space, the missing or retied dummies and the missing tie rows. The generator refuses any w or l outside the limits of the kit description (src/paver/kits/*.toml) before it draws anything. The sizing tool, the views and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
+Both cells are sized by the tool, drawn, and signed off with every planted fault caught. The views (symbol, LEF, Verilog-A, datasheet), IHP's KLayout LVS and rule measures, the study on the extracted netlists and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
 
-The sizes in cells/schmitt_ihp.spice and cells/schmitt_sky130.spice are first cuts, chosen from ngspice runs of candidate sizings before the sizing tool exists. The sweeps that confirm them are in doc/study_ihp.md and doc/study_sky130.md, written by `make study`.
+## Documents
 
-| Device | IHP SG13G2 | SKY130 |
-|---|---|---|
-| R1, R2 units | rhigh, w 2 um, l 28.12 um, 20.0 kOhm at tt | res_xhigh_po, w 1.41 um, l 13.5 um, 20 kOhm at tt |
-| INV1 nfet | 2 units of 1 um / 3.5 um | 2 units of 1 um / 4 um |
-| INV1 pfet | 5 units of 1.5 um / 3.5 um | 5 units of 1.5 um / 4 um |
-| INV2 nfet | 2 units of 3 um / 0.45 um | 2 units of 3 um / 0.5 um |
-| INV2 pfet | 2 units of 7.5 um / 0.4 um | 2 units of 7.5 um / 0.5 um |
-
-The IHP resistor units are 2 um wide, rather than the 1 um minimum of the plan. With 1 um units, 40 mismatch samples at ff, 125 C and 3.135 V (`python -m paver.hysteresis --samples 40` on the schematic of commit f9531f5) gave a width sigma of 11.8 mV. That is a 3-sigma spread of 35 mV against a corner margin of 40 mV. The 2 um units give 5.6 mV in doc/study_ihp.md.
-
-The SKY130 units are 1.41 um by 13.5 um (19 um2). Its sizes came from `signoff sim signoff/schmitt_sky130.toml hyst --schematic --samples 0` at 45 conditions and from the tran bench at ff, 125 C, 3.135 V, with the schematic of commit 4c6b3df and its variants:
-
-| INV1 pfet | INV2 | VH lowest (sf, -40 C, 3.135 V) | VL highest (fs, 125 C, 3.465 V) | m at the 1 ns input edge, ff, 125 C, 3.135 V |
-|---|---|---|---|---|
-| 4 units | 1 unit each | 1.7525 V | 1.4356 V | |
-| 5 units | 1 unit each | 1.7948 V | 1.5125 V | 3.650 V, 0.515 V over VDD |
-| 5 units | 2 units each | 1.7967 V | 1.5083 V | 3.617 V, 0.482 V over VDD |
-
-Five pfet units put VH at 2.0464 V at tt, 27 C, 3.3 V, near the plan's 2.04 V, with about 45 mV of margin at both binding corners. With one INV2 unit of each kind, the input edge couples through INV1's long gates and lifts m more than 0.5 V over VDD, which the benches' rail check takes as a failed run. Two units hold it under 0.5 V, and they cost delay: the tran bench at ss, 125 C, 3.135 V on the schematic gave 5.43 ns rising with one unit and 6.17 ns with two. A one-and-a-half times wider INV1 gave 6.71 ns. The extracted delay of 7.61 ns is over the plan's 7 ns budget (DR10) and within the 10 ns limit.
-
-Plain SKY130 runs (the study, and the tables and prediction to come) load the kit's combined models as signoff does, with `.option wnflag=1` and `ngbehavior=spe` in the start file. Under signoff's `ngbehavior=hsa` ngspice keeps only the model bin whose range holds each instance (min <= size < max, W per finger). Plain ngspice accepts both ends of a range and takes the last matching card, the bin below a shared edge, and the cell's devices sit on shared edges (nfet W 1 um L 4 um takes nhv_model.45 in plain mode and .37 under hsa). The two bins agree at tt, sf and fs and part at ss and ff, whose parameter files shift the active width by 22.5 nm. spe keeps the bins as hsa does without restarting the operating point at each .dc point. tests/test_devices.py holds the current of each device of the cell at five bias points under both environments within 0.1% at every corner and -40, 27 and 125 C, and all agree to ten digits. Without spe the largest differences were 2.80% (nfet 1/4 um, ss) and 5.30% (pfet 2/0.5 um with nf = 2, ss).
-
-On SKY130 a Newton step at a switching event can land on a spurious solution with node a tens or millions of volts off the rails, where the kit's res_xhigh_po body resistance turns negative. Gear at reltol = 1e-4 (DR13) did not remove it: on the schematic 2 of 360 hyst mismatch runs and 3 of 45 tran runs ran away, and trtol = 1 or backward Euler alone only moved the runaways to other samples. Each transient of the two benches therefore runs again within the same run when a node leaves the rails by more than 0.5 V, first with trtol = 1 and then with backward Euler as well, and the run fails if the third attempt leaves the rails too. In the sign-offs at commits 8452435 and 1ab0104, 2 of 330 runs needed a second attempt: the tran run at ss, 27 C, 3.465 V, whose second attempt stayed within the rails, and the hyst run at tt, 125 C, 3.3 V, sample 22, whose second attempt ran away as the first did (node a of the downward copy at -56.6 V) and whose third stayed within the rails. The study's .dc sweeps meet the same solutions at the switching point and at the first point of a sweep, which ngspice solves from scratch. Its fine sweeps therefore start at the rails, Newton gets 1000 iterations at a point before source stepping, gmin stepping is off, and a sweep fails when a node leaves the rails.
+| Document | Contents |
+|---|---|
+| doc/sizing_ihp.md, doc/sizing_sky130.md | the sizing tool's sizes, predicted figures and steps |
+| doc/study_ihp.md, doc/study_sky130.md | the plain .dc study at 45 conditions, margins and mismatch |
+| doc/device_tables.rst | the device tables at one reference bias, and the resistor units |
+| doc/notes.md | layout, extraction, tables, sizing, benches, faults and run history, each figure with its run |
+| doc/design_review.rst | every review finding with its case, fix and the test or run that covers it |
