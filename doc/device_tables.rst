@@ -1,7 +1,7 @@
 Device tables
 =============
 
-Written by ``python -m paver.tables report`` from the tables that ``make tables`` builds in build/tables. Each transistor is one finger, 1, 1.5, 2 um wide, swept from 0 to 3.5 V in VGS (25 mV steps) and VDS (50 mV steps) at each length, corner and temperature, with source and body at 0 V. The figures below are of the 2 um device at L = 1 um, |VGS| = 1.5 V and |VDS| = 1.65 V. Vth is the model's own, at that bias.
+Written by ``python -m paver.tables report`` from the tables that ``make tables`` builds in build/tables. Each transistor is one finger, 1, 1.5, 2 um wide, swept from 0 to 3.5 V in VGS (25 mV steps) and VDS (50 mV steps) at each length, corner and temperature, with source and body at 0 V. The figures below are of the 2 um device at L = 1 um, with 1.5 V on the gate and 1.65 V on the drain in magnitude. Vth is the model's own, at that bias.
 
 sg13_hv_nmos (ihp-sg13g2)
 -------------------------

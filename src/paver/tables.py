@@ -216,7 +216,7 @@ def report(kit_names, folder, workers=1):
              f"Written by ``python -m paver.tables report`` from the tables that ``make tables`` builds in build/tables. "
              f"Each transistor is one finger, {', '.join(f'{w:g}' for w in WIDTHS)} um wide, swept from 0 to {SPAN:g} V in VGS ({VGS_STEP * 1000:g} mV steps) "
              f"and VDS ({VDS_STEP * 1000:g} mV steps) at each length, corner and temperature, with source and body at 0 V. "
-             f"The figures below are of the {WIDTH:g} um device at L = {REFERENCE['l']:g} um, |VGS| = {REFERENCE['vgs']:g} V and |VDS| = {REFERENCE['vds']:g} V. "
+             f"The figures below are of the {WIDTH:g} um device at L = {REFERENCE['l']:g} um, with {REFERENCE['vgs']:g} V on the gate and {REFERENCE['vds']:g} V on the drain in magnitude. "
              "Vth is the model's own, at that bias.", ""]
     for kit_name in kit_names:
         kit = kits.load(kit_name)
