@@ -55,29 +55,15 @@ def extracted_design(path, kit):
         if "l" not in parameters:
             raise PredictError(f"{where}: {words[0]} has no l")
         elements.append(schematic.Element(words[0], kind, nets, w, schematic.length(parameters["l"], where, "l", bare)))
-    stages = {}
-    for stage, gate in (("inv1", "a"), ("inv2", "m")):
-        kinds = {}
-        for kind in ("nfet", "pfet"):
-            found = [element for element in elements if element.model == kind and element.nets[1] == gate]
-            sizes = {(element.w, element.l) for element in found}
-            if len(sizes) != 1:
-                raise PredictError(f"{path}: the {kind}s gated by node {gate} are {len(found)} of sizes {sorted(sizes)}")
-            w, l = sizes.pop()
-            kinds[kind] = schmitt.Devices(len(found), w, l)
-        stages[stage] = schmitt.Inverter(**kinds)
+    transistors = [(element.model, element) for element in elements if element.model in ("nfet", "pfet")]
     resistors = [element for element in elements if element.model == "resistor" and set(element.nets[:2]) != {"vss"}]
     sizes = {(element.w, element.l) for element in resistors}
     if len(sizes) != 1:
         raise PredictError(f"{path}: the resistor units are of sizes {sorted(sizes)}, not of one size")
-    used = set()
     try:
-        r1 = schmitt.chain_units(resistors, "in", "a", path, used)
-        r2 = schmitt.chain_units(resistors, "a", "out", path, used)
+        return schmitt.design_of(transistors, resistors, *sizes.pop(), path)
     except schmitt.SizingError as error:
         raise PredictError(str(error)) from None
-    w, l = sizes.pop()
-    return schmitt.Design(stages["inv1"], stages["inv2"], w, l, r1, r2)
 
 
 def simulate(header, netlist, folder, minutes=10):

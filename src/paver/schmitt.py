@@ -21,8 +21,6 @@ R2_UNITS = 4
 UNIT_OHMS = 20e3
 INV1_UNIT = {"nfet": 1.0, "pfet": 1.5}
 INV2_UNIT = {"nfet": 3.0, "pfet": 7.5}
-LOAD = 100e-15
-EDGE = 1e-9
 INPUT_STEP = 0.001
 BISECTIONS = 24
 
@@ -350,24 +348,28 @@ def from_schematic(path, kit):
     except (schematic.SchematicError, LayoutError) as error:
         raise SizingError(str(error)) from None
     devices = kit["devices"]
-    stages = {}
-    for stage, gate in (("inv1", "a"), ("inv2", "m")):
-        kinds = {}
-        for kind in ("nfet", "pfet"):
-            found = [element for element in circuit.elements if element.model == devices[kind] and element.nets[1] == gate]
-            if not found:
-                raise SizingError(f"{path}: no {kind} gated by node {gate}")
-            sizes = {(element.w, element.l) for element in found}
-            if len(sizes) != 1:
-                raise SizingError(f"{path}: the {kind} units gated by node {gate} differ in size")
-            w, l = sizes.pop()
-            kinds[kind] = Devices(len(found), w, l)
-        stages[stage] = Inverter(**kinds)
+    transistors = [(kind, element) for element in circuit.elements for kind in ("nfet", "pfet") if element.model == devices[kind]]
     resistors = [element for element in circuit.elements if element.model == devices["resistor"]]
     try:
         w, l = units.unit_size(kit, path)
     except units.UnitError as error:
         raise SizingError(str(error)) from None
+    return design_of(transistors, resistors, w, l, path)
+
+
+def design_of(transistors, resistors, w, l, path):
+    """The design of a netlist's transistors, given as (kind, element), and its resistor units of w by l um."""
+    stages = {}
+    for stage, gate in (("inv1", "a"), ("inv2", "m")):
+        kinds = {}
+        for kind in ("nfet", "pfet"):
+            found = [element for found_kind, element in transistors if found_kind == kind and element.nets[1] == gate]
+            sizes = {(element.w, element.l) for element in found}
+            if len(sizes) != 1:
+                raise SizingError(f"{path}: the {kind}s gated by node {gate} are {len(found)}, of sizes {sorted(sizes)}")
+            unit_w, unit_l = sizes.pop()
+            kinds[kind] = Devices(len(found), unit_w, unit_l)
+        stages[stage] = Inverter(**kinds)
     used = set()
     r1 = chain_units(resistors, "in", "a", path, used)
     r2 = chain_units(resistors, "a", "out", path, used)
@@ -661,12 +663,8 @@ class Sizer:
 
     def sensitivities(self, design):
         """{condition: (dVH, dVL, dwidth)} per unit change of ln(R1/R2), from the fold model."""
-        step = 0.01
-        base = self.trips(design)
-        moved = self.trips(design, design.ratio * (1 + step))
-        scale = math.log1p(step)
-        return {corner: ((moved[corner].vh - base[corner].vh) / scale, (moved[corner].vl - base[corner].vl) / scale,
-                         (moved[corner].width - base[corner].width) / scale) for corner in self.conditions}, base
+        jobs = [(design, self.kit_name, corner, self.folder) for corner in self.conditions]
+        return dict(zip(self.conditions, self.pool.map(ratio_slopes, *zip(*jobs))))
 
     def spreads(self, design, offset, ratio_sigma, slopes):
         return {corner: spread(design, offset, ratio_sigma, slopes[corner]) for corner in self.conditions}
@@ -675,13 +673,14 @@ class Sizer:
         offset = offset_sigma(design, self.kit, self.work / "offset")
         reference_w = 1.0
         reference_l = resistor_unit(self.kit, reference_w, self.work / "resistor_1")
-        spread = units.mismatch(self.kit, TYPICAL, self.work / "mismatch", reference_w, reference_l, MISMATCH_SAMPLES, self.workers)
+        measured = units.mismatch(self.kit, TYPICAL, self.work / "mismatch", reference_w, reference_l, MISMATCH_SAMPLES, self.workers)
         # Pelgrom: the ratio's sigma goes as one over the root of the unit's area
-        coefficient = spread["ratio_sigma"] * math.sqrt(reference_w * reference_l)
+        coefficient = measured["ratio_sigma"] * math.sqrt(reference_w * reference_l)
         self.steps.append(f"INV1 offset sigma {offset * 1000:.2f} mV ({MISMATCH_SAMPLES} copies at {TYPICAL}); R1/R2 sigma "
-                          f"{spread['ratio_sigma'] * 100:.3f}% for units of {reference_w:g} by {reference_l:g} um, "
+                          f"{measured['ratio_sigma'] * 100:.3f}% for units of {reference_w:g} by {reference_l:g} um, "
                           f"{coefficient * 100:.2f}% um")
-        slopes, table = self.sensitivities(design)
+        slopes = self.sensitivities(design)
+        table = self.trips(design)
         binding = {"vh": min(table, key=lambda corner: table[corner].vh), "vl": max(table, key=lambda corner: table[corner].vl),
                    "width": min(table, key=lambda corner: table[corner].width)}
         for w in resistor_widths(self.kit):
