@@ -93,7 +93,7 @@ The last column is from `signoff run` in the clean-clone CI run at commit de42ed
 
 ## Device tables
 
-paver.tables sweeps each 3.3 V transistor of both kits (nfet_g5v0d10v5 and pfet_g5v0d10v5, sg13_hv_nmos and sg13_hv_pmos) at every corner and at -40, 27 and 125 C. One finger 1, 1.5 and 2 um wide is swept at each of 14 lengths from the kit's shortest to 8 um, over VGS in 25 mV steps and VDS in 50 mV steps from 0 to 3.5 V, with source and body at 0 V. The 1 and 1.5 um tables are those of INV1's units, because the current per um of a 1 um nfet_g5v0d10v5 is 8% under the 2 um device's (W 1 and 2 um, L 4 um, VGS and VDS 1.6 V, tt, 27 C), and the span covers the 3.465 V supply. The sweep's text is removed once its table is stored, in single precision, which keeps the 180 tables at about 500 MB. ID, gm, gds, the model's Vth and the gate capacitance are stored in build/tables, and `Table.at` interpolates them and the derived ID/W, gm/ID, gm/gds and fT linearly in L, VGS and VDS. `Table.at_gm_id` reads any of them at a given gm/ID on the strong-inversion side of its peak. A look-up past the grid fails. The SKY130 runs load the models as signoff does, with `.option wnflag=1` and spe mode (DR6). paver.units measures the cell's resistor unit (value with 0.1 V across it, sheet and head resistance from three lengths, change from 0.1 to 3.3 V across it) at the same conditions, and the mismatch sigma of one unit and of R1 / R2 from 100 seeded samples at tt, 27 C. doc/device_tables.rst holds the figures at one reference bias.
+paver.tables sweeps each 3.3 V transistor of both kits (nfet_g5v0d10v5 and pfet_g5v0d10v5, sg13_hv_nmos and sg13_hv_pmos) at every corner and at -40, 27 and 125 C. One finger 1, 1.5 and 2 um wide is swept at each of 14 lengths from the kit's shortest to 8 um, over VGS in 25 mV steps and VDS in 50 mV steps from 0 to 3.5 V, with source and body at 0 V. The 1 and 1.5 um tables are those of INV1's units, because the current per um of a 1 um nfet_g5v0d10v5 is 8% under the 2 um device's (one ngspice .op of each through paver.spice, L 4 um, VGS and VDS 1.6 V, tt, 27 C, run while the tables were widened and not kept; tests/test_tables.py holds the 1 um table to such a run of its own device within 0.2%), and the span covers the 3.465 V supply. The sweep's text is removed once its table is stored, in single precision, which keeps the 180 tables at about 500 MB. ID, gm, gds, the model's Vth and the gate capacitance are stored in build/tables, and `Table.at` interpolates them and the derived ID/W, gm/ID, gm/gds and fT linearly in L, VGS and VDS. `Table.at_gm_id` reads any of them at a given gm/ID on the strong-inversion side of its peak. A look-up past the grid fails. The SKY130 runs load the models as signoff does, with `.option wnflag=1` and spe mode (DR6). paver.units measures the cell's resistor unit (value with 0.1 V across it, sheet and head resistance from three lengths, change from 0.1 to 3.3 V across it) at the same conditions, and the mismatch sigma of one unit and of R1 / R2 from 100 seeded samples at tt, 27 C. doc/device_tables.rst holds the figures at one reference bias.
 
 | Figure at tt, 27 C | SKY130 | IHP SG13G2 |
 |---|---|---|
