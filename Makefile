@@ -6,7 +6,7 @@ kit_ihp = ihp-sg13g2
 kit_sky130 = sky130
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout centroid ties cuts signoff studies study tables table-report bench-tables cells sizing window check test test-agreement test-prediction predict-bench pending clean
+.PHONY: all layout extracted crossings centroid ties cuts signoff studies study tables table-report bench-tables cells sizing window check test test-agreement test-prediction predict-bench pending clean
 
 all: tables cells layout studies signoff
 
@@ -29,21 +29,42 @@ cuts: layout
 signoff: layout studies
 	$(foreach kit,$(KITS),signoff run signoff/schmitt_$(kit).toml -j $(JOBS) &&) true
 
-# the .dc study: 45 conditions and 160 mismatch samples of plain .dc sweeps a kit; signoff compares the
-# committed copy in doc/ with the one just built
+# the netlist that signoff extracts from each layout, which the study and IHP's sign-off simulate. Magic joins the
+# pieces of IHP's nets differently from run to run, following the addresses in its hash tables, so the extraction
+# runs with address randomisation off, with a fixed environment and in a folder whose name has a fixed length
+EXTRACT_FOLDER = /tmp/paver-extract-$(shell echo $(CURDIR) | md5sum | cut -c1-8)
+extracted: $(foreach kit,$(KITS),build/extracted/$(kit)/schmitt.spice)
+
+build/extracted/%/schmitt.spice: build/gds/schmitt_%.gds cells/schmitt_%.spice signoff/schmitt_%.toml \
+		signoff/schmitt_%.limits.toml signoff/schmitt_%.layout_faults.toml
+	rm -rf $(EXTRACT_FOLDER)/$* && mkdir -p $(EXTRACT_FOLDER)/$*/build/gds $(@D)
+	cp -r signoff cells $(EXTRACT_FOLDER)/$* && cp $< $(EXTRACT_FOLDER)/$*/build/gds
+	sed '/^extracted = /d' signoff/schmitt_$*.toml > $(EXTRACT_FOLDER)/$*/signoff/schmitt_$*.toml
+	cd $(EXTRACT_FOLDER)/$* && env -i PATH=$(dir $(shell command -v signoff)):/usr/bin:/bin PDK_ROOT=$(PDK_ROOT) \
+		HOME=/nonexistent setarch $$(uname -m) -R signoff extract signoff/schmitt_$*.toml schmitt --to out
+	cp $(EXTRACT_FOLDER)/$*/out/schmitt.spice $@
+
+# the study: .dc sweeps and the triangle on both netlists at 45 conditions, and 440 mismatch samples of the
+# extracted netlist, a kit; signoff compares the committed copy in doc/ with the one just built
 studies: $(foreach kit,$(KITS),build/study/study_$(kit).md)
 
-build/study/study_%.md: cells/schmitt_%.spice signoff/schmitt_%.limits.toml src/paver/hysteresis.py src/paver/spice.py \
-		src/paver/kits/$$(kit_$$*).toml
+build/study/study_%.md: cells/schmitt_%.spice build/extracted/%/schmitt.spice signoff/schmitt_%.limits.toml \
+		src/paver/hysteresis.py src/paver/spice.py src/paver/kits/$$(kit_$$*).toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m paver.hysteresis --kit $(kit_$*) --cell $< --report signoff/schmitt_$*.limits.toml \
-		--samples 40 --workers $(JOBS) --folder build/study/$* > $@.new
+	$(PYTHON) -m paver.hysteresis --kit $(kit_$*) --cell $< --extracted build/extracted/$*/schmitt.spice \
+		--report signoff/schmitt_$*.limits.toml --samples 40 --workers $(JOBS) --folder build/study/$* > $@.new
 	mv $@.new $@
 
 study: $(foreach kit,$(KITS),doc/study_$(kit).md)
 
 doc/study_%.md: build/study/study_%.md
 	cp $< $@
+
+# every MOS corner against each resistor corner through signoff's benches, outside CI; RUN names the run in the reports
+RUN ?= commit $(shell git rev-parse --short HEAD)
+crossings: layout
+	$(foreach kit,$(KITS),$(PYTHON) -m paver.crossings --design schmitt_$(kit) --kit $(kit_$(kit)) --jobs $(JOBS) \
+		--run "$(RUN)" > build/crossings_$(kit).md && cp build/crossings_$(kit).md doc/crossings_$(kit).md &&) true
 
 # device tables of both kits' transistors and resistor units, and their report; signoff compares the committed
 # report in doc/ with the one just built

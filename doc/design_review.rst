@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B8), of the review of the changes that the SKY130 cell made to the plan (S1 to S5), of the review of the windowed ramp that fits both kits into the Schmitt trigger's CI share (W1 to W5), of the third review after both kits were signed off (T1 and T2), and of the review of the sizing tool (SZ1 to SZ9).
+The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B8), of the review of the changes that the SKY130 cell made to the plan (S1 to S5), of the review of the windowed ramp that fits both kits into the Schmitt trigger's CI share (W1 to W5), of the third review after both kits were signed off (T1 and T2), and of the review of the sizing tool (SZ1 to SZ9). The faults met while the study was built on the extracted netlists follow (ST1 to ST3).
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The findings below come from the design review of the plan, held before design w
      - signoff extracted capacitance only (the default ``parasitics = "c"``), while the specification asks for R and C. With ``"rc"`` at commit 9937b58 the hyst run at tt, 27 C, 3.3 V, sample 20 stopped with "Timestep too small" at the falling trip of the downward ramp (t = 623.717 us), so vh_spread, the three own 3-sigma rows and bistable_samples had no value.
      - serious
      - ``parasitics = "rc"`` in signoff/schmitt_ihp.toml. ngspice gives up on a time point after itl4 Newton iterations. Runs of that sample with itl4 at 5, 99 and the default of 10 were identical, so ngspice applies at least 100. It then retries with a step cut by 8 from the last unconverged iterate, not from the last accepted point, and in that sample every retry failed down to 3.75e-19 s. A transient restarted from the last accepted point, with every node of the downward copy set by .ic, switched normally at VL = 1.2416 V, so the circuit has a solution there. Both transient decks now set ``itl4=1000``. The sample passed with itl4 at 101, 150, 300, 500 and 1000. Over 40 samples at tt, 27 C, 3.3 V (the hyst deck of commit 94ed52d on its R and C extraction, run with and without the option) it cut the rejected time points from 1366 to 429. The IHP hyst run at ff, 27 C, 3.135 V stopped the same way in one extraction of the tool-sized cell (time 177.5 us, at node xdown.vdd__label2xt9), and converged again in the same deck with trtol = 1, backward Euler, a 0.1 us maximum step, looser abstol and vntol, or rshunt = 1e12. Both transient decks now set rshunt = 1e12, a 1 Tohm resistor from every node to ground.
-     - IHP: every run of ``signoff run signoff/schmitt_ihp.toml`` with R and C (45 conditions of each deck and 120 samples). 900 samples of the hyst deck (300 at each of -40, 27 and 125 C, tt, 3.3 V) with R and C, through ``signoff sim``: before the option 899 of 900 runs gave a value (sample 20 at 27 C stopped), and with it on the tree of commit 94ed52d all 900 did. The worst figure of every row with C and with R and C is tabled in doc/notes.md, section Extraction. The 330 runs of that extraction, replayed with rshunt from their stored decks, all converged without a second attempt, and ``signoff run`` on the tree of commit 5e5eb98 ran every run of both kits.
+     - IHP: every run of ``signoff run signoff/schmitt_ihp.toml`` with R and C (45 conditions of each deck and 120 samples). 900 samples of the hyst deck (300 at each of -40, 27 and 125 C, tt, 3.3 V) with R and C, through ``signoff sim``: before the option 899 of 900 runs gave a value (sample 20 at 27 C stopped), and with it on the tree of commit 94ed52d all 900 did. The worst figure of every row with C and with R and C is tabled in doc/notes.md, section Extraction. The 330 runs of that extraction, replayed with rshunt from their stored decks, all converged without a second attempt, and ``signoff run`` on the tree of commit 5e5eb98 ran every run of both kits. The CI run of commit c7ea643 stopped again the same way on another extraction (ST2).
    * - B2
      - The generator drew a layout without a word for an INV1 nfet of w = 0.1 um, under the kit description's w_min of 0.30 um, and the kit's PCells draw broken devices for some sizes.
      - serious
@@ -242,3 +242,18 @@ The findings below come from the design review of the plan, held before design w
      - minor
      - Each stored curve is named by a hash of its deck with the model cards, ``make tables`` removes the stored curves, and the cell rule names every source that the sizing reads.
      - tests/test_schmitt.py::test_garbled_resistor_curve_fails. No test changes the models.
+   * - ST1
+     - Building the study on the extracted netlists: Magic joins the pieces of IHP's nets differently from run to run. 31 runs of ``signoff extract`` on the layout of commit c7ea643 gave 9 different netlists, and on the 10 kHz triangle at ff, 125 C, 3.135 V their VL spread over 71 uV, so a study report that holds the extracted triangle could not be rebuilt equal, and every IHP sign-off simulated a different netlist.
+     - serious
+     - ``make extracted`` runs ``signoff extract`` with address randomisation off, a fixed environment and a working folder whose name has a fixed length. IHP sign-off simulates that netlist (``extracted`` in signoff/schmitt_ihp.toml), and the three faults that change the layout for a row of the specification rebuild it in their copy. The study reads the same netlist (doc/notes.md, section Extraction).
+     - The same netlist from three project roots, with added environment variables, on one and eight cores and in four folders of that name length. signoff's rebuilt check of doc/study_ihp.md in every CI run.
+   * - ST2
+     - The CI run of commit c7ea643 failed the IHP sign-off: the hyst run at tt, 27 C, 3.3 V, sample 25 stopped with "Timestep too small" at 153.318 us, because a Newton iterate of an OSDI device turned NaN and every shorter retry started from it. signoff voids such a run even when the deck reruns it.
+     - serious
+     - With ST1 every IHP sign-off repeats the same runs. No ngspice option tried lowered the rate of about one run in a thousand (doc/notes.md, section IHP transients that stop), so the sign-off decks are unchanged. The study reruns a triangle that stops or leaves the rails with trtol = 1 and then backward Euler, and lists each rerun.
+     - ``signoff run signoff/schmitt_ihp.toml`` on the fixed netlist in every CI run. tests/test_hysteresis.py::test_triangle_runs_again_after_a_time_step_too_small, test_triangle_fails_when_every_attempt_fails and test_triangle_does_not_rerun_other_errors. A CI machine whose extraction differed from this one's would meet the rate again, and no test detects that.
+   * - ST3
+     - On the SKY130 extracted netlist the downward fine .dc sweep of the study at tt, 27 C, 3.3 V, sample 39 found a solution with node a at -432 V (DR13's spurious solution), and the study stopped.
+     - normal
+     - A .dc sweep that finds a node 50 mV past a rail runs again with rshunt = 1e12 and then with KLU, which change Newton's path at the switching point, and the report lists each rerun. The sample passed in its second attempt with VL = 1.2445 V.
+     - tests/test_hysteresis.py::test_dc_runs_again_after_a_solution_past_a_rail, test_dc_fails_when_every_attempt_leaves_the_rails, test_dc_does_not_rerun_other_errors and test_study_fails_a_node_past_the_rails.

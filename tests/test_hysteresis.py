@@ -8,6 +8,7 @@ import pytest
 from paver import hysteresis, kits, spice
 
 ROOT = Path(__file__).resolve().parents[1]
+KITS = {"ihp": "ihp-sg13g2", "sky130": "sky130"}
 
 
 def signoff_hyst(config, corner, temp, vdd, samples, folder):
@@ -18,9 +19,12 @@ def signoff_hyst(config, corner, temp, vdd, samples, folder):
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
 
 
-def ramp_trips(config, corner, temp, vdd, folder):
-    """The hyst bench's ramp trip points on the schematic, as signoff runs them."""
-    signoff_hyst(config, corner, temp, vdd, 0, folder)
+def ramp_trips(config, corner, temp, vdd, folder, schematic=True):
+    """The hyst bench's ramp trip points, as signoff runs them on the schematic or on its own extraction."""
+    command = ["signoff", "sim", config, "hyst", "--corner", corner, "--samples", "0", "--at", f"temp={temp}",
+               "--at", f"vdd={vdd}", "--out", str(folder), "-j", "2"] + (["--schematic"] if schematic else [])
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     rows = {row["row"]: float(row["value"]) for row in csv.DictReader(open(folder / "spec" / "values.csv"))}
     return rows["vh"], rows["vl"]
 
@@ -42,6 +46,52 @@ def test_ramp_agrees_with_dc(kit_name, design, corner, temp, vdd, tmp_path):
     assert abs(vh - dc.vh) <= 0.002, (vh, dc.vh)
     assert abs(vl - dc.vl) <= 0.002, (vl, dc.vl)
     assert dc.width > 0.7
+
+
+# signoff extracts the layout afresh for its run, and the study reads the netlist of `make extracted`
+@pytest.mark.parametrize("kit", ["ihp", "sky130"])
+def test_extracted_dc_agrees_with_signoffs_ramp(kit, tmp_path):
+    dc = hysteresis.dc_trips(kits.load(KITS[kit]), extracted(kit), spice.Corner("tt", 27, 3.3), tmp_path / "dc")
+    vh, vl = ramp_trips(f"signoff/schmitt_{kit}.toml", "tt", 27, 3.3, tmp_path / "signoff", schematic=False)
+    assert abs(vh - dc.vh) <= 0.002, (vh, dc.vh)
+    assert abs(vl - dc.vl) <= 0.002, (vl, dc.vl)
+
+
+def extracted(kit):
+    return ROOT / "build/extracted" / kit / "schmitt.spice"
+
+
+def short_study_conditions(kit):
+    """tt and every condition where a limit binds on the extracted netlist, from the committed study."""
+    found = [spice.Corner("tt", 27, 3.3)]
+    for corner in hysteresis.binding(ROOT / f"doc/study_{kit}.md").values():
+        if corner not in found:
+            found.append(corner)
+    return found
+
+
+@pytest.mark.parametrize("kit", ["ihp", "sky130"])
+@pytest.mark.parametrize("netlist", hysteresis.NETLISTS)
+def test_short_study_meets_the_limits(kit, netlist, tmp_path):
+    limits_path = ROOT / f"signoff/schmitt_{kit}.limits.toml"
+    bounds = hysteresis.limits(limits_path)
+    shifts = hysteresis.shift_bounds(limits_path)
+    cell = ROOT / f"cells/schmitt_{kit}.spice" if netlist == "pre-layout" else extracted(kit)
+    every = short_study_conditions(kit)
+    assert len(every) >= 3
+    found = hysteresis.study(kits.load(KITS[kit]), {netlist: cell}, every, tmp_path, workers=2)[netlist]
+    misses = []
+    for corner, (swept, triangle) in found.items():
+        for method, trips in (("dc", swept), ("triangle", triangle)):
+            for row, (low, high) in bounds.items():
+                value = getattr(trips, row)
+                if not low <= value <= high:
+                    misses.append(f"{method} {row} = {value:.4f} V at {corner}")
+        for row in ("vh", "vl"):
+            shift = abs(getattr(triangle, row) - getattr(swept, row))
+            if shift > shifts[row]:
+                misses.append(f"triangle {row} lies {shift * 1000:.1f} mV from the .dc trip point at {corner}")
+    assert not misses, misses
 
 
 def found(**changes):
@@ -211,16 +261,16 @@ MARGINS = """# Hysteresis study
 
 ## Margins
 
-| Limit | Smallest margin (mV) | Where |
-|---|---|---|
-| vh at least 1.75 V | 132.5 | fs, -40 C, 3.135 V |
-| vl at most 1.55 V | 145.5 | sf, 125 C, 3.465 V |
+| Limit | Pre-layout (mV) | Where | Extracted (mV) | Where |
+|---|---|---|---|---|
+| vh at least 1.75 V | 133.5 | ss, -40 C, 3.135 V | 132.5 | fs, -40 C, 3.135 V |
+| vl at most 1.55 V | 146.5 | sf, 125 C, 3.465 V | 145.5 | sf, 125 C, 3.465 V |
 
 ## Mismatch
 """
 
 
-def test_binding_reads_the_margins_table(tmp_path):
+def test_binding_reads_the_extracted_column_of_the_margins_table(tmp_path):
     (tmp_path / "study.md").write_text(MARGINS)
     assert hysteresis.binding(tmp_path / "study.md") == {
         ("vh", "min"): spice.Corner("fs", -40, 3.135), ("vl", "max"): spice.Corner("sf", 125, 3.465)}
@@ -230,7 +280,8 @@ def test_binding_reads_the_margins_table(tmp_path):
     (None, "can't be read"),
     (MARGINS.replace("## Margins", "## Limits"), "no margins table"),
     (MARGINS.replace("| 132.5 | fs, -40 C", "| 132.5 | fs -40 C"), "can't be read"),
-    (MARGINS.replace("| vh at least 1.75 V | 132.5 | fs, -40 C, 3.135 V |\n| vl at most 1.55 V | 145.5 | sf, 125 C, 3.465 V |\n", ""),
+    (MARGINS.replace("| vh at least 1.75 V | 133.5 | ss, -40 C, 3.135 V | 132.5 | fs, -40 C, 3.135 V |\n"
+                     "| vl at most 1.55 V | 146.5 | sf, 125 C, 3.465 V | 145.5 | sf, 125 C, 3.465 V |\n", ""),
      "empty"),
 ])
 def test_binding_refuses_a_missing_or_garbled_study(tmp_path, text, message):
@@ -238,3 +289,222 @@ def test_binding_refuses_a_missing_or_garbled_study(tmp_path, text, message):
         (tmp_path / "study.md").write_text(text)
     with pytest.raises(hysteresis.StudyError, match=message):
         hysteresis.binding(tmp_path / "study.md")
+
+
+def write_wave(path, rows, names=("v(in)", "v(out)")):
+    lines = [" time " + " ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def triangle_rows(vh, vl, vdd=3.3, points=2001, sense=1):
+    """A 10 kHz triangle and a non-inverting trigger's output that switches at vh on the way up and vl down."""
+    rows, high = [], False
+    for index in range(points):
+        time = index * 100e-6 / (points - 1)
+        vin = vdd * (1 - abs(1 - 2 * time / 100e-6))
+        if not high and time < 50e-6 and vin >= vh:
+            high = True
+        if high and time > 50e-6 and vin <= vl:
+            high = False
+        out = vdd if high else 0.0
+        rows.append((time, vin, out if sense > 0 else vdd - out))
+    return rows
+
+
+def test_crossings_read_the_known_edges():
+    wave = [(row[1], row[2]) for row in triangle_rows(2.0, 1.2)]
+    found = hysteresis.crossings([vin for vin, _ in wave], [out for _, out in wave], 1.65)
+    # the output steps on the first point past each trip, so each crossing lies within one step of 3.3 mV
+    assert 2.0 <= found.vh <= 2.0 + 0.0034 and 1.2 - 0.0034 <= found.vl <= 1.2, found
+
+
+def test_crossings_refuse_an_inverted_output():
+    wave = triangle_rows(2.0, 1.2, sense=-1)
+    with pytest.raises(hysteresis.StudyError, match="falls through"):
+        hysteresis.crossings([row[1] for row in wave], [row[2] for row in wave], 1.65)
+
+
+@pytest.mark.parametrize("vh, vl", [(3.4, 1.2), (2.0, -0.1)])
+def test_crossings_refuse_an_output_that_never_crosses(vh, vl):
+    wave = triangle_rows(vh, vl)
+    with pytest.raises(hysteresis.StudyError, match="not once each"):
+        hysteresis.crossings([row[1] for row in wave], [row[2] for row in wave], 1.65)
+
+
+def test_crossings_refuse_a_glitch():
+    wave = triangle_rows(2.0, 1.2)
+    wave[100] = (wave[100][0], wave[100][1], 3.3)
+    with pytest.raises(hysteresis.StudyError, match="2 times rising"):
+        hysteresis.crossings([row[1] for row in wave], [row[2] for row in wave], 1.65)
+
+
+def test_waveform_reads_a_written_file(tmp_path):
+    write_wave(tmp_path / "wave.txt", triangle_rows(2.0, 1.2))
+    wave = hysteresis.waveform(tmp_path / "wave.txt", ["v(in)", "v(out)"])
+    assert len(wave["time"]) == 2001 and wave["v(in)"][1000] == pytest.approx(3.3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (None, "can't be read"),
+    (lambda text: "", "holds nothing"),
+    (lambda text: text.replace("v(out)", "v(outsig)", 1), "not time and v\\(in\\) v\\(out\\)"),
+    (lambda text: text.replace("\n", "\n1.0e-6 nan 0.0\n", 1), "can't be read"),
+    (lambda text: text.replace("\n", "\n1.0e-6 0.5\n", 1), "can't be read"),
+    (lambda text: text.replace("\n", "\n1.0e-6 0.5 x\n", 1), "can't be read"),
+    (lambda text: text.split("\n", 1)[0] + "\n0 0 0\n", "fewer than two points"),
+])
+def test_waveform_refuses_a_missing_or_garbled_file(tmp_path, damage, message):
+    write_wave(tmp_path / "good.txt", triangle_rows(2.0, 1.2))
+    path = tmp_path / "wave.txt"
+    if damage is not None:
+        path.write_text(damage((tmp_path / "good.txt").read_text()))
+    with pytest.raises(hysteresis.StudyError, match=message):
+        hysteresis.waveform(path, ["v(in)", "v(out)"])
+
+
+def test_triangle_of_the_stand_in_reads_its_thresholds(tmp_path):
+    # the stand-in's thresholds are VDD/2 (1 + 20k/80k) and that less VDD 20k/80k, and its time constant is 1 ps,
+    # so the triangle reads them within a step of 1 mV
+    cell = tmp_path / "cell.spice"
+    cell.write_text(f".include {ROOT / 'tests/cases/standin_schmitt.spice'}\n")
+    found = hysteresis.triangle_trips(kits.load("ihp-sg13g2"), cell, spice.Corner("tt", 27, 3.3), tmp_path / "run")
+    assert found.vh == pytest.approx(1.65 * 1.25, abs=0.0015) and found.vl == pytest.approx(1.65 * 1.25 - 3.3 * 0.25, abs=0.0015)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_picks_the_greatest_size_in_either_order(order):
+    pairs = [("first", 0.002), ("second", -0.005), ("third", 0.004)][::order]
+    assert hysteresis.largest(pairs) == (-0.005, "second")
+
+
+def test_largest_refuses_nothing():
+    with pytest.raises(hysteresis.StudyError, match="no values"):
+        hysteresis.largest([])
+
+
+def spread_table(vh, vl, sigma):
+    return {"vh": (vh, sigma, 0, 0), "vl": (vl, sigma, 0, 0), "width": (vh - vl, sigma, 0, 0)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_three_sigma_picks_the_smallest_margin_in_either_order(order):
+    low = spice.Corner("fs", -40, 3.135)
+    high = spice.Corner("sf", 125, 3.465)
+    spreads = dict(list({low: spread_table(1.80, 1.10, 0.004), high: spread_table(2.30, 1.50, 0.005)}.items())[::order])
+    found = hysteresis.three_sigma(spreads, BOUNDS)
+    assert found["vh", "min"] == (pytest.approx(1.80 - 0.012 - 1.75), low)
+    assert found["vh", "max"] == (pytest.approx(2.4 - 2.30 - 0.015), high)
+    assert found["vl", "max"] == (pytest.approx(1.55 - 1.50 - 0.015), high)
+    assert found["width", "min"] == (pytest.approx(0.70 - 0.012 - 0.7), low)
+
+
+@pytest.mark.parametrize("mean, margin", [(1.762, -0.001), (1.764, 0.001)])
+def test_three_sigma_just_past_and_inside_a_limit(mean, margin):
+    found = hysteresis.three_sigma({spice.Corner("tt", 27, 3.3): spread_table(mean, 1.0, 0.0043333333)}, BOUNDS)
+    assert found["vh", "min"][0] == pytest.approx(margin, abs=1e-6)
+
+
+def test_supply_conditions_take_tt_at_each_supply_and_each_binding_pair_once():
+    every = hysteresis.specified_conditions(ROOT / "signoff/schmitt_ihp.limits.toml")
+    smallest = {("vh", "min"): (0.1, spice.Corner("fs", -40, 3.135)), ("vl", "min"): (0.2, spice.Corner("fs", -40, 3.135)),
+                ("width", "min"): (0.04, spice.Corner("ff", 125, 3.135))}
+    assert hysteresis.supply_conditions(smallest, every) == [
+        spice.Corner("tt", 27, 3.135), spice.Corner("tt", 27, 3.3), spice.Corner("tt", 27, 3.465), spice.Corner("fs", -40, 3.135),
+        spice.Corner("fs", -40, 3.465), spice.Corner("ff", 125, 3.135), spice.Corner("ff", 125, 3.465)]
+
+
+def test_shift_bounds_read_the_locked_rows():
+    assert hysteresis.shift_bounds(ROOT / "signoff/schmitt_ihp.limits.toml") == {"vh": 0.030, "vl": 0.030}
+
+
+def test_shift_bounds_refuse_a_file_without_them(tmp_path):
+    (tmp_path / "rows.toml").write_text(ROWS_TEXT)
+    with pytest.raises(hysteresis.StudyError, match="no tran_vh and tran_vl"):
+        hysteresis.shift_bounds(tmp_path / "rows.toml")
+
+
+def standin(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(f".include {ROOT / 'tests/cases/standin_schmitt.spice'}\n")
+    return cell
+
+
+def failing_first(monkeypatch, failures, message="doAnalyses: TRAN:  Timestep too small; time = 8e-05"):
+    real = spice.run
+    calls = []
+
+    def run(kit, corner, body, folder, seed=None, **options):
+        calls.append(body)
+        if len(calls) <= failures:
+            raise spice.SpiceError(f"ngspice failed at {corner} in {folder}: {message}")
+        return real(kit, corner, body, folder, seed, **options)
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_triangle_runs_again_after_a_time_step_too_small(tmp_path, monkeypatch):
+    calls = failing_first(monkeypatch, 1)
+    found = hysteresis.triangle_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
+    assert found.attempt == 2 and found.vh == pytest.approx(2.0625, abs=0.0015)
+    assert hysteresis.ATTEMPTS[0] in calls[0] and hysteresis.ATTEMPTS[1] in calls[1]
+
+
+def test_triangle_fails_when_every_attempt_fails(tmp_path, monkeypatch):
+    failing_first(monkeypatch, len(hysteresis.ATTEMPTS))
+    with pytest.raises(hysteresis.StudyError, match="fails in all 3 attempts"):
+        hysteresis.triangle_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
+
+
+def test_triangle_does_not_rerun_other_errors(tmp_path, monkeypatch):
+    calls = failing_first(monkeypatch, 1, "Error: unable to open cells.spice")
+    with pytest.raises(spice.SpiceError, match="unable to open"):
+        hysteresis.triangle_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("lift, attempts", [(0.9, 1), (1.1, None)])
+def test_triangle_refuses_a_node_past_the_rails(tmp_path, lift, attempts):
+    # node a sits lift volts above its divider, so it passes the top rail by nearly lift at the top of the triangle
+    cell = tmp_path / "cell.spice"
+    cell.write_text(f".include {ROOT / 'tests/cases/standin_schmitt.spice'}\n.param lift={lift}\n")
+    corner = spice.Corner("tt", 27, 3.3)
+    if attempts is None:
+        with pytest.raises(hysteresis.StudyError, match="leaves the rails"):
+            hysteresis.triangle_trips(kits.load("ihp-sg13g2"), cell, corner, tmp_path / "run")
+    else:
+        assert hysteresis.triangle_trips(kits.load("ihp-sg13g2"), cell, corner, tmp_path / "run").attempt == attempts
+
+
+def test_dc_runs_again_after_a_solution_past_a_rail(tmp_path, monkeypatch):
+    calls = failing_first(monkeypatch, 1, "Error: node xdut.a leaves the rails in the fine sweep dc4, -431.9 to 3.3 V")
+    found = hysteresis.dc_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
+    assert found.attempt == 2 and found.width > 0.7
+    assert "itl2=1000\n" in calls[0] and "itl2=1000 rshunt=1e12\n" in calls[1]
+
+
+def test_dc_fails_when_every_attempt_leaves_the_rails(tmp_path, monkeypatch):
+    failing_first(monkeypatch, len(hysteresis.DC_ATTEMPTS), "Error: node out leaves the rails in the fine sweep dc4, -2.6 to 3.3 V")
+    with pytest.raises(spice.SpiceError, match="leaves the rails"):
+        hysteresis.dc_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
+
+
+def test_dc_does_not_rerun_other_errors(tmp_path, monkeypatch):
+    calls = failing_first(monkeypatch, 1, "measure vh found nothing")
+    with pytest.raises(spice.SpiceError, match="found nothing"):
+        hysteresis.dc_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
+    assert len(calls) == 1
+
+
+def test_dc_of_a_cell_that_never_switches_fails(tmp_path):
+    # low = 2 puts the stand-in's low state above VDD/2, so the output never crosses VDD/2
+    cell = tmp_path / "cell.spice"
+    cell.write_text(f".include {ROOT / 'tests/cases/standin_schmitt.spice'}\n.param low=2\n")
+    with pytest.raises(spice.SpiceError, match="measure  coarse_vh"):
+        hysteresis.dc_trips(kits.load("ihp-sg13g2"), cell, spice.Corner("tt", 27, 3.3), tmp_path / "run")
+
+
+@pytest.mark.parametrize("volts, digits, text", [(-1e-8, 1, "0.0"), (-0.001, 1, "-1.0"), (0.0012, 1, "+1.2"),
+                                                 (0.00858, 2, "+8.58"), (-4e-6, 2, "0.00")])
+def test_signed_differences(volts, digits, text):
+    assert hysteresis.signed(volts, digits) == text

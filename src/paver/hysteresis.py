@@ -1,8 +1,9 @@
-"""DC hysteresis study: .dc sweeps up from 0 V and down from VDD, coarse then fine, one cell a sweep."""
+"""Hysteresis study: .dc sweeps up from 0 V and down from VDD, coarse then fine, and a 10 kHz triangle, one cell a run."""
 
 import argparse
 import concurrent.futures
 import dataclasses
+import math
 import re
 import statistics
 import tomllib
@@ -15,13 +16,25 @@ FINE = 0.001
 GUARD = 0.020
 RAIL = 0.1
 RAIL_GUARD = 0.05
+DC_ATTEMPTS = ("", "rshunt=1e12", "klu")
+RERUN_DC = "The .dc sweeps ran again with other newton options after a solution past a rail, "
 ROWS = ("vh", "vl", "width")
+NETLISTS = ("pre-layout", "extracted")
+
+# the triangle: 10 kHz, so 15 ns is 1 mV of the input at 3.3 V
+PERIOD = 100e-6
+STEP = 15e-9
+WAVE = "triangle.txt"
+NODES = ("in", "out", "xdut.a", "xdut.m")
+RUNAWAY = 1.0
+ATTEMPTS = ("option trtol=7 maxord=2", "option trtol=1 maxord=2", "option trtol=1 maxord=1")
+TRANSIENT_OPTIONS = ".option method=gear reltol=1e-4 gminsteps=0 srcsteps=0 itl1=1000 itl4=1000 rshunt=1e12"
 
 DECK = """\
 * newton gets 1000 iterations from the neighbouring point, and then source stepping, because newton cut short
 * at a switching point and gmin stepping both found solutions far off the rails on sky130, where the kit's
 * res_xhigh_po turns negative
-.option gminsteps=0 itl2=1000
+.option gminsteps=0 itl2=1000 {extra}
 .include {cell}
 vsupply vdd 0 {{vdd}}
 vin in 0 0
@@ -67,10 +80,29 @@ end
 """
 
 
+TRIANGLE = """\
+{options}
+.include {cell}
+vsupply vdd 0 {{vdd}}
+vin in 0 pwl(0 0 {rise} {{vdd}} {period} 0)
+xdut in out vdd 0 schmitt
+cout out 0 100f
+
+.control
+set wr_singlescale
+set wr_vecnames
+{control}
+tran {step} {period} 0 {step}
+wrdata {wave} {nodes}
+.endc
+"""
+
+
 @dataclasses.dataclass
 class Trips:
     vh: float
     vl: float
+    attempt: int = 1
 
     @property
     def width(self):
@@ -81,17 +113,29 @@ class StudyError(Exception):
     pass
 
 
-def deck(cell, corner):
+def deck(cell, corner, attempt=0):
     return DECK.format(cell=Path(cell).resolve(), vdd=corner.vdd, half=corner.vdd / 2, coarse=COARSE, fine=FINE, guard=GUARD,
-                       rail_guard=RAIL_GUARD)
+                       rail_guard=RAIL_GUARD, extra=DC_ATTEMPTS[attempt]).replace(" \n", "\n", 1)
 
 
 def dc_trips(kit, cell, corner, folder, seed=None):
-    """The fine .dc trip points of one cell at one condition."""
+    """The fine .dc trip points of one cell at one condition.
+
+    A sweep that finds a solution past a rail runs again with the next options of DC_ATTEMPTS, which change newton's
+    path at the switching point.
+    """
     if not Path(cell).is_file():
         raise StudyError(f"cell netlist {cell} is missing")
-    log = spice.run(kit, corner, deck(cell, corner), folder, seed)
-    return trips(spice.values(log), corner.vdd)
+    for attempt in range(len(DC_ATTEMPTS)):
+        try:
+            log = spice.run(kit, corner, deck(cell, corner, attempt), Path(folder) / f"attempt_{attempt + 1}" if attempt
+                            else folder, seed)
+        except spice.SpiceError as error:
+            if "leaves the rails" not in str(error) or attempt == len(DC_ATTEMPTS) - 1:
+                raise
+            continue
+        found = trips(spice.values(log), corner.vdd)
+        return Trips(found.vh, found.vl, attempt + 1)
 
 
 def trips(found, vdd):
@@ -107,15 +151,8 @@ def trips(found, vdd):
 
 
 def spread(kit, cell, corner, samples, folder, workers=1):
-    """Mean and sigma of VH, VL and width over mismatch samples with the seeds 1 to samples."""
-    folder = Path(folder)
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        found = list(pool.map(lambda seed: dc_trips(kit, cell, corner, folder / f"sample_{seed}", seed), range(1, samples + 1)))
-    table = {}
-    for name in ("vh", "vl", "width"):
-        column = [getattr(trip, name) for trip in found]
-        table[name] = (statistics.fmean(column), statistics.stdev(column), min(column), max(column))
-    return table
+    """Mean, sigma, least and greatest of VH, VL and width over mismatch samples with the seeds 1 to samples."""
+    return supply_spreads(kit, cell, [corner], samples, folder, workers)[0][corner]
 
 
 def trip_rows(path):
@@ -167,11 +204,12 @@ def margins(table, bounds):
     return found
 
 
-MARGIN_LINE = re.compile(r"^\| (\w+) at (least|most) [-+0-9.e]+ V \| (-?[0-9.]+) \| (\w+), (-?[0-9.]+) C, ([0-9.]+) V \|$")
+MARGIN_LINE = re.compile(r"^\| (\w+) at (least|most) [-+0-9.e]+ V \| -?[0-9.]+ \| [^|]+ \| (-?[0-9.]+) \| (\w+), (-?[0-9.]+) C, "
+                         r"([0-9.]+) V \|$")
 
 
 def binding(path):
-    """{(row, 'min' or 'max'): condition} from the margins table of a study report."""
+    """{(row, 'min' or 'max'): condition} of the extracted netlist from the margins table of a study report."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -180,7 +218,7 @@ def binding(path):
         raise StudyError(f"study {path} has no margins table")
     section = text.split("\n## Margins\n", 1)[1].split("\n## ", 1)[0]
     found = {}
-    for line in section.strip().splitlines()[2:]:
+    for line in [line for line in section.splitlines() if line.startswith("|")][2:]:
         match = MARGIN_LINE.match(line)
         if not match:
             raise StudyError(f"study {path}: margins line {line!r} can't be read")
@@ -198,33 +236,266 @@ def conditions(kit, cell, every, folder, workers=1):
         return dict(zip(every, found))
 
 
-def report(kit, cell, limits_path, samples, folder, workers=1):
-    """The study as a markdown page: trip points at every condition, margins and mismatch spreads."""
+def triangle_deck(cell, corner, attempt=0):
+    return TRIANGLE.format(options=TRANSIENT_OPTIONS, cell=Path(cell).resolve(), wave=WAVE, step=STEP, rise=PERIOD / 2,
+                           period=PERIOD, nodes=" ".join(f"v({node})" for node in NODES), control=ATTEMPTS[attempt])
+
+
+def triangle_trips(kit, cell, corner, folder, seed=None):
+    """The trip points of one cell on the 10 kHz triangle, read where the output crosses VDD/2.
+
+    A run whose newton iterations end in a NaN, which ngspice reports as a time step too small, or whose nodes leave
+    the rails runs again with the next integration settings of ATTEMPTS.
+    """
+    if not Path(cell).is_file():
+        raise StudyError(f"cell netlist {cell} is missing")
+    failures = []
+    for attempt in range(len(ATTEMPTS)):
+        run_folder = Path(folder) / f"attempt_{attempt + 1}"
+        try:
+            spice.run(kit, corner, triangle_deck(cell, corner, attempt), run_folder, seed)
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            failures.append(str(error))
+            continue
+        wave = waveform(run_folder / WAVE, [f"v({node})" for node in NODES])
+        runaway = [node for node in NODES[2:] if max(wave[f"v({node})"]) > corner.vdd + RUNAWAY
+                   or min(wave[f"v({node})"]) < -RUNAWAY]
+        if runaway:
+            failures.append(f"node {runaway[0]} leaves the rails on the triangle at {corner}")
+            continue
+        found = crossings(wave["v(in)"], wave["v(out)"], corner.vdd / 2)
+        return Trips(found.vh, found.vl, attempt + 1)
+    raise StudyError(f"the triangle fails in all {len(ATTEMPTS)} attempts at {corner}: {failures[-1]}")
+
+
+def waveform(path, names):
+    """{name: values} of a wrdata file with one time column and a header, holding exactly the vectors names."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise StudyError(f"waveform {path} can't be read: {error}") from None
+    header = lines[0].split() if lines else []
+    if header != ["time", *names]:
+        raise StudyError(f"waveform {path} holds {' '.join(header) or 'nothing'}, not time and {' '.join(names)}")
+    columns = [[] for _ in header]
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise StudyError(f"{path}:{number}: {line.strip()!r} can't be read")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise StudyError(f"waveform {path} has fewer than two points")
+    return dict(zip(header, columns))
+
+
+def crossings(vin, vout, level):
+    """The input where the output crosses level rising and where it then crosses falling, each read once by linear
+    interpolation between the two points around the crossing."""
+    rising, falling = [], []
+    for index in range(1, len(vout)):
+        before, after = vout[index - 1], vout[index]
+        if before < level <= after or after < level <= before:
+            fraction = (level - before) / (after - before)
+            found = vin[index - 1] + fraction * (vin[index] - vin[index - 1])
+            (rising if after > before else falling).append((index, found))
+    if len(rising) != 1 or len(falling) != 1:
+        raise StudyError(f"the output crosses {level:g} V {len(rising)} times rising and {len(falling)} times falling, "
+                         "not once each")
+    if falling[0][0] < rising[0][0]:
+        raise StudyError(f"the output falls through {level:g} V before it rises")
+    return Trips(rising[0][1], falling[0][1])
+
+
+def largest(pairs):
+    """The value of the largest size and its key from (key, value) pairs, the first of equals."""
+    best = None
+    for key, value in pairs:
+        if best is None or abs(value) > abs(best[1]):
+            best = (key, value)
+    if best is None:
+        raise StudyError("no values to pick the largest from")
+    return best[1], best[0]
+
+
+def shift_bounds(path):
+    """{vh, vl: largest transient shift in V} from the tran_vh and tran_vl rows of a limits file."""
+    try:
+        rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text())["spec"]}
+        return {name: rows[f"tran_{name}"]["max"] / 1000 for name in ("vh", "vl")}
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"limits {path} have no tran_vh and tran_vl maxima: {error}") from None
+
+
+def supply_conditions(smallest, every):
+    """tt at 27 C at each supply of every, and each process and temperature where a limit binds at the lowest and
+    highest supply of every."""
+    supplies = sorted({corner.vdd for corner in every})
+    found = [spice.Corner("tt", 27, vdd) for vdd in supplies]
+    pairs = [("tt", 27.0)]
+    for _, corner in smallest.values():
+        if (corner.process, corner.temp) not in pairs:
+            pairs.append((corner.process, corner.temp))
+            found += [spice.Corner(corner.process, corner.temp, vdd) for vdd in (supplies[0], supplies[-1])]
+    return found
+
+
+def three_sigma(spreads, bounds):
+    """The smallest margin of mean less 3 sigma to each lower limit and of mean plus 3 sigma to each upper one, and
+    where it is: {(row, 'min' or 'max'): (margin, condition)}."""
+    found = {}
+    for condition, table in spreads.items():
+        for row, (low, high) in bounds.items():
+            mean, sigma = table[row][:2]
+            for side, margin in (("min", None if low is None else mean - 3 * sigma - low),
+                                 ("max", None if high is None else high - mean - 3 * sigma)):
+                if margin is not None and ((row, side) not in found or margin < found[row, side][0]):
+                    found[row, side] = (margin, condition)
+    return found
+
+
+def statistics_of(found):
+    """Mean, sigma, least and greatest of VH, VL and width over a list of Trips."""
+    table = {}
+    for name in ROWS:
+        column = [getattr(trip, name) for trip in found]
+        table[name] = (statistics.fmean(column), statistics.stdev(column), min(column), max(column))
+    return table
+
+
+def signed(volts, digits):
+    """A difference in mV with its sign, where a difference that rounds to zero has none."""
+    millivolts = round(volts * 1000, digits) + 0.0
+    return f"{millivolts:.{digits}f}" if millivolts == 0 else f"{millivolts:+.{digits}f}"
+
+
+def folder_of(corner):
+    return f"{corner.process}_{corner.temp:g}_{corner.vdd:g}"
+
+
+def run_all(jobs, workers):
+    """Runs (function, arguments) jobs on one pool and returns their results in order."""
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda job: job[0](*job[1]), jobs))
+
+
+def study(kit, cells, every, folder, workers=1):
+    """{netlist: {condition: (dc Trips, triangle Trips)}} for cells {netlist: path} at every condition."""
+    folder = Path(folder)
+    jobs = [(function, (kit, cell, corner, folder / netlist / kind / folder_of(corner)))
+            for netlist, cell in cells.items() for corner in every
+            for kind, function in (("dc", dc_trips), ("triangle", triangle_trips))]
+    found = iter(run_all(jobs, workers))
+    return {netlist: {corner: (next(found), next(found)) for corner in every} for netlist in cells}
+
+
+def supply_spreads(kit, cell, every, samples, folder, workers=1):
+    """{condition: statistics} of the .dc trip points over mismatch samples with seeds 1 to samples, and the samples
+    that needed a second attempt."""
+    folder = Path(folder)
+    jobs = [(dc_trips, (kit, cell, corner, folder / folder_of(corner) / f"sample_{seed}", seed))
+            for corner in every for seed in range(1, samples + 1)]
+    found = run_all(jobs, workers)
+    again = [f"{corner}, sample {seed} (attempt {found[index * samples + seed - 1].attempt})"
+             for index, corner in enumerate(every) for seed in range(1, samples + 1) if found[index * samples + seed - 1].attempt > 1]
+    return {corner: statistics_of(found[index * samples:(index + 1) * samples]) for index, corner in enumerate(every)}, again
+
+
+def report(kit, cells, limits_path, samples, folder, workers=1):
+    """The study as a markdown page: both netlists at every condition, the triangle, margins and the mismatch at the
+    supply extremes of the extracted netlist."""
     folder = Path(folder)
     bounds = limits(limits_path)
-    table = conditions(kit, cell, specified_conditions(limits_path), folder / "conditions", workers)
-    smallest = margins(table, bounds)
+    shifts = shift_bounds(limits_path)
+    every = specified_conditions(limits_path)
+    found = study(kit, cells, every, folder, workers)
+    pre, extracted = (found[name] for name in NETLISTS)
+    dc = {netlist: {corner: pair[0] for corner, pair in table.items()} for netlist, table in found.items()}
+    smallest = {netlist: margins(table, bounds) for netlist, table in dc.items()}
     lines = [f"# Hysteresis study, {kit['name']}", "",
-             f"Written by `make study` from {cell}. Each trip point is a plain ngspice .dc sweep of one cell, 5 mV coarse and then "
-             "1 mV fine, upward from where only the low state exists and downward from where only the high state exists. "
-             "The netlist is the pre-layout schematic, without parasitics. signoff's rows run on the netlist that Magic extracts "
-             f"from the layout with wire resistance and capacitance (`parasitics = \"rc\"`). {kit['extraction']}", "",
-             "| Corner | Temp (C) | VDD (V) | VH (V) | VL (V) | Width (V) |", "|---|---|---|---|---|---|"]
-    lines += [f"| {corner.process} | {corner.temp:g} | {corner.vdd:g} | {trip.vh:.4f} | {trip.vl:.4f} | {trip.width:.4f} |"
-              for corner, trip in table.items()]
-    lines += ["", "## Margins", "", "| Limit | Smallest margin (mV) | Where |", "|---|---|---|"]
-    for (row, side), (margin, corner) in smallest.items():
+             f"Written by `make studies` from the pre-layout netlist {cells['pre-layout']} and from {cells['extracted']}, "
+             "which `make extracted` writes through `signoff extract` with wire resistance and capacitance. "
+             f"{kit['extraction']} Every figure comes from plain ngspice runs of one cell. Each .dc trip point is read "
+             "where the output crosses VDD/2 on a sweep of 5 mV steps and then 1 mV steps, upward from 0 V and downward "
+             "from VDD in separate sweeps. The triangle runs at 10 kHz from 0 V to VDD and back, with 15 ns steps (1 mV "
+             "of the input at 3.3 V) and 100 fF on the output, and its trip points are the input where the output "
+             "crosses VDD/2 rising and falling.", "",
+             "## Trip points", "",
+             "Differences are extracted less pre-layout, in mV.", "",
+             "| Corner | Temp (C) | VDD (V) | VH pre-layout (V) | VH extracted (V) | Diff | VL pre-layout (V) | "
+             "VL extracted (V) | Diff | Width pre-layout (V) | Width extracted (V) | Diff |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in every:
+        cells_text = []
+        for name in ROWS:
+            before, after = getattr(pre[corner][0], name), getattr(extracted[corner][0], name)
+            cells_text.append(f"{before:.4f} | {after:.4f} | {signed(after - before, 1)}")
+        lines.append(f"| {corner.process} | {corner.temp:g} | {corner.vdd:g} | " + " | ".join(cells_text) + " |")
+    again = [f"{netlist} at {corner} (attempt {pair[0].attempt})" for netlist in NETLISTS
+             for corner, pair in found[netlist].items() if pair[0].attempt > 1]
+    lines += ["", "Every .dc sweep ran in its first attempt." if not again else RERUN_DC + "; ".join(again) + "."]
+    lines += ["", "| Figure | Largest difference (mV) | Where |", "|---|---|---|"]
+    for name in ROWS:
+        value, corner = largest((corner, getattr(extracted[corner][0], name) - getattr(pre[corner][0], name)) for corner in every)
+        lines.append(f"| {name} | {signed(value, 1)} | {corner} |")
+    lines += ["", "## Margins", "",
+              "The smallest margin to each limit over the conditions above, with the condition where it binds.", "",
+              "| Limit | Pre-layout (mV) | Where | Extracted (mV) | Where |", "|---|---|---|---|---|"]
+    for key in smallest["extracted"]:
+        row, side = key
         limit = bounds[row][0 if side == "min" else 1]
-        lines.append(f"| {row} {'at least' if side == 'min' else 'at most'} {limit:g} V | {margin * 1000:.1f} | {corner} |")
+        before, after = smallest["pre-layout"][key], smallest["extracted"][key]
+        lines.append(f"| {row} {'at least' if side == 'min' else 'at most'} {limit:g} V | {before[0] * 1000:.1f} | "
+                     f"{str(before[1])} | {after[0] * 1000:.1f} | {str(after[1])} |")
+    lines += ["", "## Triangle", "",
+              "Trip points on the triangle and their shift from the .dc trip point of the same netlist, in mV.", "",
+              "| Corner | Temp (C) | VDD (V) | Pre-layout VH (V) | Shift | VL (V) | Shift | Extracted VH (V) | Shift | "
+              "VL (V) | Shift |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in every:
+        cells_text = []
+        for netlist in NETLISTS:
+            swept, triangle = found[netlist][corner]
+            cells_text += [f"{getattr(triangle, name):.4f} | {signed(getattr(triangle, name) - getattr(swept, name), 2)}"
+                           for name in ("vh", "vl")]
+        lines.append(f"| {corner.process} | {corner.temp:g} | {corner.vdd:g} | " + " | ".join(cells_text) + " |")
+    again = [f"{netlist} at {corner} (attempt {pair[1].attempt})" for netlist in NETLISTS
+             for corner, pair in found[netlist].items() if pair[1].attempt > 1]
+    lines += ["", "Every triangle ran in its first attempt." if not again else
+              "The triangle ran again with tighter integration settings, after a time step too small or a node past a "
+              "rail, " + "; ".join(again) + "."]
+    lines += ["", f"The specification allows {shifts['vh'] * 1000:g} mV between a transient and a DC trip point in VH and "
+              f"{shifts['vl'] * 1000:g} mV in VL.", "",
+              "| Netlist | Largest VH shift (mV) | Where | Largest VL shift (mV) | Where |", "|---|---|---|---|---|"]
+    for netlist in NETLISTS:
+        words = []
+        for name in ("vh", "vl"):
+            value, corner = largest((corner, getattr(pair[1], name) - getattr(pair[0], name)) for corner, pair in found[netlist].items())
+            words.append(f"{signed(value, 2)} | {corner}")
+        lines.append(f"| {netlist} | " + " | ".join(words) + " |")
+    spots = supply_conditions(smallest["extracted"], every)
+    spreads, again_dc = supply_spreads(kit, cells["extracted"], spots, samples, folder / "mismatch", workers)
     lines += ["", "## Mismatch", "",
-              f"{samples} samples with the kit's mismatch models and seeds 1 to {samples}, at the typical condition and where each "
-              "limit binds.", "",
+              f"{samples} samples of the extracted netlist with the kit's mismatch models and seeds 1 to {samples}, at tt "
+              "and 27 C at each supply, and at each process and temperature where a limit binds on the extracted "
+              "netlist at the lowest and the highest supply.", "",
               "| Where | VH mean (V) | VH sigma (mV) | VL mean (V) | VL sigma (mV) | Width mean (V) | Width sigma (mV) |",
               "|---|---|---|---|---|---|---|"]
-    binding = [smallest[key][1] for key in (("vh", "min"), ("vl", "max"), ("width", "min"))]
-    for corner in [spice.Corner("tt", 27, 3.3), *binding]:
-        found = spread(kit, cell, corner, samples, folder / f"mismatch_{corner.process}_{corner.temp:g}_{corner.vdd:g}", workers)
-        lines.append(f"| {corner} | " + " | ".join(f"{found[name][0]:.4f} | {found[name][1] * 1000:.2f}" for name in ("vh", "vl", "width")) + " |")
+    for corner, table in spreads.items():
+        lines.append(f"| {str(corner)} | " + " | ".join(f"{table[name][0]:.4f} | {table[name][1] * 1000:.2f}"
+                                                               for name in ROWS) + " |")
+    lines += ["", "Every sample ran in its first attempt." if not again_dc else RERUN_DC + "; ".join(again_dc) + "."]
+    lines += ["", "| Limit | Mean less or plus 3 sigma (V) | Margin (mV) | Where |", "|---|---|---|---|"]
+    for (row, side), (margin, corner) in three_sigma(spreads, bounds).items():
+        limit = bounds[row][0 if side == "min" else 1]
+        mean, sigma = spreads[corner][row][:2]
+        edge = mean - 3 * sigma if side == "min" else mean + 3 * sigma
+        lines.append(f"| {row} {'at least' if side == 'min' else 'at most'} {limit:g} V | {edge:.4f} | {margin * 1000:.1f} | "
+                     f"{str(corner)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -232,6 +503,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m paver.hysteresis", description=__doc__)
     parser.add_argument("--kit", required=True)
     parser.add_argument("--cell", required=True, help="netlist holding subcircuit schmitt")
+    parser.add_argument("--extracted", help="with --report: the extracted netlist beside the pre-layout --cell")
+    parser.add_argument("--triangle", action="store_true", help="the trip points on the 10 kHz triangle")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vdd", type=float, default=3.3)
@@ -243,9 +516,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     kit = kits.load(args.kit)
     if args.report:
-        print(report(kit, args.cell, args.report, args.samples or 40, args.folder, args.workers), end="")
+        if not args.extracted:
+            parser.error("--report needs --extracted")
+        cells = {"pre-layout": args.cell, "extracted": args.extracted}
+        print(report(kit, cells, args.report, args.samples or 40, args.folder, args.workers), end="")
         return
     corner = spice.Corner(args.corner, args.temp, args.vdd)
+    if args.triangle:
+        trips = triangle_trips(kit, args.cell, corner, args.folder, args.seed)
+        print(f"vh = {trips.vh:.6f}\nvl = {trips.vl:.6f}\nwidth = {trips.width:.6f}")
+        return
     if args.samples:
         for name, (mean, sigma, least, greatest) in spread(kit, args.cell, corner, args.samples, args.folder, args.workers).items():
             print(f"{name}: mean {mean:.4f} V, sigma {sigma * 1000:.2f} mV, {least:.4f} to {greatest:.4f} V over {args.samples} samples")

@@ -29,7 +29,9 @@ signoff runs DRC, LVS, R and C extraction, every row of the specification and th
 | `make signoff` | `signoff run` of signoff/schmitt_ihp.toml and signoff/schmitt_sky130.toml |
 | `make centroid`, `make ties`, `make cuts` | the array's matching, the tie distances and the second cuts in both GDS files |
 | `make window` | the tool's predicted trip points of each committed cell at every condition, against the limits |
-| `make study` | doc/study_*.md, the plain .dc study at every condition and the mismatch at the binding conditions |
+| `make extracted` | build/extracted/*/schmitt.spice, signoff's R and C extraction of each layout, made repeatable (doc/notes.md, section Extraction), which the study and IHP's sign-off simulate |
+| `make study` | doc/study_*.md, the .dc sweeps and the 10 kHz triangle on the pre-layout and extracted netlists at every condition, and the mismatch of the extracted netlist at tt and where each limit binds, at the supply extremes |
+| `make crossings` | doc/crossings_*.md, every MOS corner against each resistor corner through signoff's benches, which CI does not run |
 | `make table-report` | doc/device_tables.rst |
 | `make test`, `make test-agreement`, `make test-prediction` | pytest, the study against signoff's ramp, the prediction tests |
 | `make bench-tables` | time to build every table, and look-ups a second |
@@ -90,7 +92,8 @@ Both cells are sized by the tool, drawn, and signed off with every planted fault
 | Document | Contents |
 |---|---|
 | doc/sizing_ihp.md, doc/sizing_sky130.md | the sizing tool's sizes, predicted figures and steps |
-| doc/study_ihp.md, doc/study_sky130.md | the plain .dc study at 45 conditions, margins and mismatch |
+| doc/study_ihp.md, doc/study_sky130.md | the study of both netlists at 45 conditions, the triangle, margins and mismatch |
+| doc/crossings_ihp.md, doc/crossings_sky130.md | the worst figure of each row at the crossings of MOS and resistor corners |
 | doc/device_tables.rst | the device tables at one reference bias, and the resistor units |
 | doc/notes.md | layout, extraction, tables, sizing, benches, faults and run history, each figure with its run |
 | doc/design_review.rst | every review finding with its case, fix and the test or run that covers it |

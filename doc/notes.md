@@ -69,7 +69,9 @@ The worst figure of each row with capacitance alone and with R and C, from `sign
 
 The last column is from `signoff run` in the clean-clone CI run at commit de42ed8, with the windowed ramps of section Benches. The ramp moves up to 1 mV a time step and the runs take different steps, so a difference of about 1 mV in a trip point is of the order of the bench's resolution. The width at ff, 125 C, 3.135 V is 2.7 mV smaller with R and C.
 
-The IHP extraction does not repeat exactly. The two clean-clone CI runs at commits de42ed8 and 7fa50d0 and a third run of the same tree extracted identical layouts into the same 139 wiring resistors with the same values on each net, but the nodes of the resistor meshes were named differently and the device terminals attached to differently named nodes. Whether the three networks are the same was not checked. At the same condition the IHP figures of the two CI runs differ by up to 0.84 mV in a trip point and 0.99 mV in the width, about one step of the ramp, by up to 1.16 mV in a triangle shift (tran_vl at fs, 27 C, 3.465 V, 5.46 and 4.30 mV), by 1 ps in a delay and by 0.06 mV in the VH sigma. The SKY130 extraction was the same file in all three runs.
+The IHP extraction does not repeat on its own. The two clean-clone CI runs at commits de42ed8 and 7fa50d0 and a third run of the same tree extracted identical layouts into the same 139 wiring resistors with the same values on each net, but the nodes of the resistor meshes were named differently and the device terminals attached to differently named nodes. At the same condition the IHP figures of the two CI runs differ by up to 0.84 mV in a trip point and 0.99 mV in the width, about one step of the ramp, by up to 1.16 mV in a triangle shift (tran_vl at fs, 27 C, 3.465 V, 5.46 and 4.30 mV), by 1 ps in a delay and by 0.06 mV in the VH sigma. The SKY130 extraction was the same file in all three runs.
+
+The networks differ, and not only in their names. 31 runs of `signoff extract` on the layout of commit c7ea643 gave 9 different netlists. On the study's 10 kHz triangle at ff, 125 C, 3.135 V their VH agreed within 1 uV and their VL spread over 71 uV (1.218213 to 1.218284 V), while one netlist with its resistor and capacitor lines shuffled three times gave the same VL to the microvolt each time. Their .dc trip points at ff, 125 C, 3.135 V, tt, 27 C, 3.3 V and fs, -40 C, 3.135 V were equal to the 1 uV that the measure prints. The netlist follows the addresses in Magic's tables: with address randomisation off (`setarch -R`) three runs gave the same file, and then the environment and the length of the working folder's name still changed it. `make extracted` therefore runs `signoff extract` with address randomisation off, with a fixed environment (`env -i` with PATH, PDK_ROOT and HOME) and in a copy of the inputs in /tmp/paver-extract- followed by eight characters of the project folder's hash. It gave the same IHP netlist from the project roots /work/main, /tmp/cirun/main and /tmp/p/xx_longer_path_name, with CI=true and a 500-character variable added, on one core and on eight, and in four folders of that name length. IHP sign-off simulates this netlist (`extracted` in signoff/schmitt_ihp.toml), as does the study, so every IHP sign-off runs the same netlist. The faults that change the layout for a row of the specification rebuild it in their copy (`make layout extracted`). SKY130 signs off on signoff's own extraction, which was the same file as that of `make extracted`.
 
 Magic's SKY130 technology extracts the sheet resistance of every conductor, diffusion and poly included, and the R and C extraction of the SKY130 cell at commit 8452435 holds 58.87 fF and 275 resistors of wiring (signoff's figure schmitt.wiring_fF). Magic names the resistor units sky130_fd_pr__res_xhigh_po_1p41 with l = 13.5 um, the kit's wrapper of sky130_fd_pr__res_xhigh_po at w = 1.41 um, so the units simulate as drawn. The worst figure of each row from `signoff run signoff/schmitt_sky130.toml` on the tree of commit 8452435, against the same bench on the schematic where it was run (`signoff sim --schematic` on the same tree):
 
@@ -176,6 +178,19 @@ The tool shortens INV1 by 0.5 um on both kits and gives INV2 four units of each 
 Plain SKY130 runs (the study, the tables and the prediction) load the kit's combined models as signoff does, with `.option wnflag=1` and `ngbehavior=spe` in the start file. Under signoff's `ngbehavior=hsa` ngspice keeps only the model bin whose range holds each instance (min <= size < max, W per finger). Plain ngspice accepts both ends of a range and takes the last matching card, the bin below a shared edge, and the first-cut cell's devices sat on shared edges (nfet W 1 um L 4 um takes nhv_model.45 in plain mode and .37 under hsa). The two bins agree at tt, sf and fs and part at ss and ff, whose parameter files shift the active width by 22.5 nm. spe keeps the bins as hsa does without restarting the operating point at each .dc point. tests/test_devices.py holds the current of each device of the cell, and of the first cut's INV1 nfet, at five bias points under both environments within 0.1% at every corner and -40, 27 and 125 C, and all agree to ten digits. Without spe the largest differences were 2.80% (nfet 1/4 um, ss) and 5.30% (pfet 2/0.5 um with nf = 2, ss).
 
 On SKY130 a Newton step at a switching event can land on a spurious solution with node a tens or millions of volts off the rails, where the kit's res_xhigh_po body resistance turns negative. Gear at reltol = 1e-4 (DR13) did not remove it: on the schematic 2 of 360 hyst mismatch runs and 3 of 45 tran runs ran away, and trtol = 1 or backward Euler alone only moved the runaways to other samples. Each transient of the two benches therefore runs again within the same run when a node leaves the rails by more than 1 V, first with trtol = 1 and then with backward Euler as well, and the run fails if the third attempt leaves the rails too. The bound was 0.5 V until the third review (T1 and S2 in doc/design_review.rst). The 1 ns input edge of the tran deck lifts m over VDD through the gate-drain capacitance of INV1's pfets, by 0.512 V at ss, 125 C, 3.465 V on the first-cut SKY130 cell with one INV2 unit (tests/test_benches.py::test_edge_coupling_into_m_is_no_runaway), which that bound took for a runaway. The drain junctions hold m and out within a diode drop of the rails, and node a moves only through resistors from nodes within the rails and through gate capacitance, so no solution of the cell lies 1 V out, while the runaways were tens of volts or more. The tran deck prints the largest excursion of m past either rail as m_overshoot_v. With the 0.5 V bound, in the sign-offs at commits 8452435 and 1ab0104, 2 of 330 runs needed a second attempt: the tran run at ss, 27 C, 3.465 V, whose second attempt stayed within the rails, and the hyst run at tt, 125 C, 3.3 V, sample 22, whose second attempt ran away as the first did (node a of the downward copy at -56.6 V) and whose third stayed within the rails. The study's .dc sweeps meet the same solutions at the switching point and at the first point of a sweep, which ngspice solves from scratch. Its fine sweeps therefore start at the rails, Newton gets 1000 iterations at a point before source stepping, gmin stepping is off, and a sweep fails when a node leaves the rails.
+
+## IHP transients that stop
+
+The CI run of commit c7ea643 failed its IHP sign-off because the hyst run at tt, 27 C, 3.3 V, sample 25 stopped with "Timestep too small" at 153.318 us, at VH of the upward copy, so vh_spread and bistable_samples had no value. That extraction's netlist was one of the 9 of section Extraction, and the run fails every time on it. With `set ngdebug` ngspice reports the first node as NaN at every retry, down to steps of 1.9e-20 s. A Newton iterate of an OSDI device, the kit's PSP 103 transistors or its r3_cmc resistors, has turned NaN, and each shorter retry starts from that iterate. The compiled PSP model has no voltage limiting (no $limit in psp103.osdi). The deck's own retry loop, extended to rerun a transient that stopped early, ran the sample again and passed in its second attempt under `signoff sim` with `extracted` pointing at that netlist, but signoff voids a run whose log holds the message, so a rerun inside a deck cannot mend it. The sign-off decks set no further option for it, because no option tried lowered the rate.
+
+| Runs | Default solver | KLU |
+|---|---|---|
+| hyst, tt, 27 C, 3.3 V, seeds 1 to 120, on each of the 9 netlists | 1 of 1080 (sample 25 of that netlist) | 0 of 1080 |
+| hyst, the 45 conditions without mismatch, on each of the 9 netlists | not run | 0 of 405 |
+| tran, the 45 conditions without mismatch, on each of the 9 netlists | 0 of 405 | 1 of 405 (fs, 125 C, 3.465 V) |
+| the study's triangle, 45 conditions and seeds 1 and 2, on each of the 9 netlists | not run to the end | 3 of 1215 |
+
+These runs replayed signoff's stored decks of that CI run with each netlist in place of its own. trtol = 1 on the first attempt with KLU gave 0 of 1215 triangles and 3 of 1080 hyst runs, and 1e-17 F from every node to ground (`cshunt`) gave 1 of 660 hyst runs against 2 of 660 without it. At about one run in a thousand and some 500 IHP transient runs a sign-off, a fresh extraction in every sign-off failed one CI run in several. The fixed netlist of section Extraction makes every IHP sign-off repeat the same runs, which pass on this machine. The study reruns a triangle that stops or leaves the rails with trtol = 1 and then with backward Euler, and a .dc sweep that finds a solution past a rail with rshunt = 1e12 and then with KLU, and its report lists each rerun.
 
 ## CI run time
 
