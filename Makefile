@@ -6,7 +6,7 @@ kit_ihp = ihp-sg13g2
 kit_sky130 = sky130
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout extracted crossings centroid ties cuts signoff studies study tables table-report bench-tables cells sizing window check test test-agreement test-prediction predict-bench pending clean
+.PHONY: all layout extracted crossings centroid ties cuts signoff studies study tables table-report bench-tables cells sizing window check test test-agreement test-extracted test-prediction predict-bench pending clean
 
 all: tables cells layout studies signoff
 
@@ -26,7 +26,7 @@ ties: layout
 cuts: layout
 	$(foreach kit,$(KITS),$(PYTHON) -m paver.layout.cuts build/gds/schmitt_$(kit).gds --kit $(kit_$(kit)) &&) true
 
-signoff: layout studies
+signoff: layout extracted studies
 	$(foreach kit,$(KITS),signoff run signoff/schmitt_$(kit).toml -j $(JOBS) &&) true
 
 # the netlist that signoff extracts from each layout, which the study and IHP's sign-off simulate. Magic joins the
@@ -43,6 +43,7 @@ build/extracted/%/schmitt.spice: build/gds/schmitt_%.gds cells/schmitt_%.spice s
 	cd $(EXTRACT_FOLDER)/$* && env -i PATH=$(dir $(shell command -v signoff)):/usr/bin:/bin PDK_ROOT=$(PDK_ROOT) \
 		HOME=/nonexistent setarch $$(uname -m) -R signoff extract signoff/schmitt_$*.toml schmitt --to out
 	cp $(EXTRACT_FOLDER)/$*/out/schmitt.spice $@
+	sha256sum $< > $(@D)/schmitt.gds.sha256
 
 # the study: .dc sweeps and the triangle on both netlists at 45 conditions, and 440 mismatch samples of the
 # extracted netlist, a kit; signoff compares the committed copy in doc/ with the one just built
@@ -112,6 +113,10 @@ test:
 test-agreement:
 	$(PYTHON) -m pytest -q -x tests/test_hysteresis.py -k "ramp_agrees_with_dc and ($(subst $(space), or ,$(strip $(KITS))))"
 
+# the extracted netlists against the layouts that signoff checks, on the kits of KITS
+test-extracted:
+	$(PYTHON) -m pytest -q tests/test_hysteresis.py -k "extracted_netlist_follows_the_layout and ($(subst $(space), or ,$(strip $(KITS))))"
+
 # the predict bench, which signoff runs with its SIGNOFF_ variables set
 predict-bench:
 	@$(PYTHON) -m paver.predict --kit $(KIT)
@@ -121,7 +126,7 @@ test-prediction:
 	$(PYTHON) -m pytest -q tests/test_schmitt.py -k "reference or (prediction and ($(subst $(space), or ,$(strip $(KITS)))))"
 
 # pending is printed whether or not a step failed
-check: tables cells layout studies
+check: tables cells layout extracted studies
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
 	for kit in $(KITS); do \

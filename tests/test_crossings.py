@@ -58,16 +58,38 @@ def test_worst_picks_the_smallest_margin_in_either_order(order):
     assert ("delay_rise", "min") not in smallest
 
 
+TYPICAL = {"vh": 2.05, "vl": 1.24, "width": 0.81, "delay_rise": 5.0, "delay_fall": 5.0, "tran_vh": 6.0, "tran_vl": 6.0,
+           "bistable": 3.2}
+
+
+def every_crossing(**changes):
+    """A figure of every row at each of the 60 IHP crossings, the first of them changed by changes."""
+    found = []
+    for name, process, _ in crossings.corners("ihp-sg13g2"):
+        for temp in crossings.TEMPS:
+            for vdd in (3.135, 3.465):
+                for row, value in TYPICAL.items():
+                    found.append((row, process, name.split("_res_")[1], float(temp), vdd, value))
+    for index, line in enumerate(found[:len(TYPICAL)]):
+        if line[0] in changes:
+            found[index] = line[:5] + (changes[line[0]],)
+    return found
+
+
 @pytest.mark.parametrize("delay, misses", [(10.01, 1), (9.99, 0)])
 def test_report_names_a_row_just_past_its_limit(delay, misses):
-    found = [("vh", "tt", "typ", 27.0, 3.3, 2.05), ("delay_rise", "ss", "wcs", 125.0, 3.135, delay)]
-    bounds = dict(BOUNDS)
     text, missed = crossings.report("schmitt_x", "ihp-sg13g2", ROOT / "signoff/schmitt_ihp.limits.toml",
-                                    found + [(row, "tt", "typ", 27.0, 3.3, value) for row, value in
-                                             (("vl", 1.2), ("width", 0.8), ("delay_fall", 5.0), ("tran_vh", 6.0),
-                                              ("tran_vl", 6.0), ("bistable", 3.2))], "test")
-    assert len(missed) == misses and bounds == BOUNDS
+                                    every_crossing(delay_rise=delay), "test")
+    assert len(missed) == misses
     assert ("Rows missed" in text) == bool(misses)
+    assert f"| delay_rise at most 10 ns | {delay:.4g} ns |" in text
+
+
+def test_report_refuses_a_crossing_without_its_figures():
+    found = every_crossing()
+    del found[3]
+    with pytest.raises(crossings.CrossingError, match="row delay_rise has 59 figures, not one at each of the 60"):
+        crossings.report("schmitt_x", "ihp-sg13g2", ROOT / "signoff/schmitt_ihp.limits.toml", found, "test")
 
 
 def test_worst_refuses_a_row_that_no_run_printed():

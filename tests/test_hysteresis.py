@@ -404,13 +404,14 @@ def test_three_sigma_just_past_and_inside_a_limit(mean, margin):
     assert found["vh", "min"][0] == pytest.approx(margin, abs=1e-6)
 
 
-def test_supply_conditions_take_tt_at_each_supply_and_each_binding_pair_once():
+def test_supply_conditions_take_tt_at_the_extremes_and_each_binding_condition_once():
     every = hysteresis.specified_conditions(ROOT / "signoff/schmitt_ihp.limits.toml")
     smallest = {("vh", "min"): (0.1, spice.Corner("fs", -40, 3.135)), ("vl", "min"): (0.2, spice.Corner("fs", -40, 3.135)),
-                ("width", "min"): (0.04, spice.Corner("ff", 125, 3.135))}
+                ("width", "min"): (0.04, spice.Corner("ff", 125, 3.135)), ("vh", "max"): (0.2, spice.Corner("tt", 125, 3.465))}
     assert hysteresis.supply_conditions(smallest, every) == [
-        spice.Corner("tt", 27, 3.135), spice.Corner("tt", 27, 3.3), spice.Corner("tt", 27, 3.465), spice.Corner("fs", -40, 3.135),
-        spice.Corner("fs", -40, 3.465), spice.Corner("ff", 125, 3.135), spice.Corner("ff", 125, 3.465)]
+        spice.Corner("tt", -40, 3.135), spice.Corner("tt", -40, 3.465), spice.Corner("tt", 27, 3.135),
+        spice.Corner("tt", 27, 3.3), spice.Corner("tt", 27, 3.465), spice.Corner("tt", 125, 3.135),
+        spice.Corner("tt", 125, 3.465), spice.Corner("fs", -40, 3.135), spice.Corner("ff", 125, 3.135)]
 
 
 def test_shift_bounds_read_the_locked_rows():
@@ -450,16 +451,26 @@ def test_triangle_runs_again_after_a_time_step_too_small(tmp_path, monkeypatch):
     assert hysteresis.ATTEMPTS[0] in calls[0] and hysteresis.ATTEMPTS[1] in calls[1]
 
 
-def test_triangle_fails_when_every_attempt_fails(tmp_path, monkeypatch):
-    failing_first(monkeypatch, len(hysteresis.ATTEMPTS))
-    with pytest.raises(hysteresis.StudyError, match="fails in all 3 attempts"):
-        hysteresis.triangle_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
+TIME_STEP = "doAnalyses: TRAN:  Timestep too small; time = 8e-05"
+PAST_RAIL = "Error: node out leaves the rails in the fine sweep dc4, -2.6 to 3.3 V"
 
 
-def test_triangle_does_not_rerun_other_errors(tmp_path, monkeypatch):
-    calls = failing_first(monkeypatch, 1, "Error: unable to open cells.spice")
-    with pytest.raises(spice.SpiceError, match="unable to open"):
-        hysteresis.triangle_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
+@pytest.mark.parametrize("trips, attempts, message, error, match", [
+    (hysteresis.triangle_trips, hysteresis.ATTEMPTS, TIME_STEP, hysteresis.StudyError, "fails in all 3 attempts"),
+    (hysteresis.dc_trips, hysteresis.DC_ATTEMPTS, PAST_RAIL, spice.SpiceError, "leaves the rails"),
+])
+def test_reruns_fail_when_every_attempt_fails(trips, attempts, message, error, match, tmp_path, monkeypatch):
+    failing_first(monkeypatch, len(attempts), message)
+    with pytest.raises(error, match=match):
+        trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
+
+
+@pytest.mark.parametrize("trips, message", [(hysteresis.triangle_trips, "Error: unable to open cells.spice"),
+                                            (hysteresis.dc_trips, "measure vh found nothing")])
+def test_reruns_take_no_other_error(trips, message, tmp_path, monkeypatch):
+    calls = failing_first(monkeypatch, 1, message)
+    with pytest.raises(spice.SpiceError, match=message.split()[-1]):
+        trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
     assert len(calls) == 1
 
 
@@ -483,19 +494,6 @@ def test_dc_runs_again_after_a_solution_past_a_rail(tmp_path, monkeypatch):
     assert "itl2=1000\n" in calls[0] and "itl2=1000 rshunt=1e12\n" in calls[1]
 
 
-def test_dc_fails_when_every_attempt_leaves_the_rails(tmp_path, monkeypatch):
-    failing_first(monkeypatch, len(hysteresis.DC_ATTEMPTS), "Error: node out leaves the rails in the fine sweep dc4, -2.6 to 3.3 V")
-    with pytest.raises(spice.SpiceError, match="leaves the rails"):
-        hysteresis.dc_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
-
-
-def test_dc_does_not_rerun_other_errors(tmp_path, monkeypatch):
-    calls = failing_first(monkeypatch, 1, "measure vh found nothing")
-    with pytest.raises(spice.SpiceError, match="found nothing"):
-        hysteresis.dc_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
-    assert len(calls) == 1
-
-
 def test_dc_of_a_cell_that_never_switches_fails(tmp_path):
     # low = 2 puts the stand-in's low state above VDD/2, so the output never crosses VDD/2
     cell = tmp_path / "cell.spice"
@@ -508,3 +506,25 @@ def test_dc_of_a_cell_that_never_switches_fails(tmp_path):
                                                  (0.00858, 2, "+8.58"), (-4e-6, 2, "0.00")])
 def test_signed_differences(volts, digits, text):
     assert hysteresis.signed(volts, digits) == text
+
+
+@pytest.mark.parametrize("kit", ["ihp", "sky130"])
+def test_extracted_netlist_follows_the_layout(kit):
+    assert hysteresis.stale_extraction(extracted(kit), ROOT / f"build/gds/schmitt_{kit}.gds") is None
+
+
+@pytest.mark.parametrize("record, message", [
+    (None, "is missing"), ("", "can't be read"), ("f" * 64 + "  other.gds\n", "was extracted from another"),
+    ("f" * 63 + "  layout.gds\n", "can't be read"),
+])
+def test_stale_extraction_is_named(tmp_path, record, message):
+    (tmp_path / "layout.gds").write_bytes(b"layout")
+    if record is not None:
+        (tmp_path / "schmitt.gds.sha256").write_text(record)
+    assert message in hysteresis.stale_extraction(tmp_path / "schmitt.spice", tmp_path / "layout.gds")
+
+
+def test_fresh_extraction_record_passes(tmp_path):
+    (tmp_path / "layout.gds").write_bytes(b"layout")
+    (tmp_path / "schmitt.gds.sha256").write_text(f"{hysteresis.digest(tmp_path / 'layout.gds')}  layout.gds\n")
+    assert hysteresis.stale_extraction(tmp_path / "schmitt.spice", tmp_path / "layout.gds") is None

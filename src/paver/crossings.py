@@ -72,9 +72,9 @@ def values(path):
     return found
 
 
-def worst(found, bounds):
+def worst(found, bounds, expected=None):
     """{(row, 'min' or 'max'): (margin, value, condition)} with the smallest margin to each limit of each row; a row
-    of bounds that no run printed raises."""
+    of bounds that no run printed, or that lacks a figure at one of the expected conditions, raises."""
     smallest = {}
     for row, process, passive, temp, vdd, value in found:
         if row not in bounds:
@@ -86,6 +86,11 @@ def worst(found, bounds):
     missing = sorted({row for row in bounds} - {row for row, _ in smallest})
     if missing:
         raise CrossingError(f"no run printed the rows {', '.join(missing)}")
+    if expected is not None:
+        for row in bounds:
+            count = sum(1 for line in found if line[0] == row)
+            if count != expected:
+                raise CrossingError(f"row {row} has {count} figures, not one at each of the {expected} conditions")
     return smallest
 
 
@@ -115,7 +120,7 @@ def run(design, kit_name, folder, jobs):
 
 def report(design, kit_name, limits_path, found, run_name):
     bounds = rows(limits_path)
-    smallest = worst(found, bounds)
+    smallest = worst(found, bounds, len(corners(kit_name)) * len(TEMPS) * 2)
     units = {"vh": "V", "vl": "V", "width": "V", "bistable": "V", "delay_rise": "ns", "delay_fall": "ns", "tran_vh": "mV",
              "tran_vl": "mV"}
     count = len({(process, passive, temp, vdd) for _, process, passive, temp, vdd, _ in found})
@@ -123,11 +128,12 @@ def report(design, kit_name, limits_path, found, run_name):
              f"Every MOS corner (tt, ss, ff, sf, fs) against each resistor corner of the kit "
              f"({', '.join(PASSIVES[kit_name])}), at -40 and 125 C and at 3.135 and 3.465 V, {count} conditions in all. "
              "Slow and cold and fast and hot at the low supply are among them. The hyst and tran benches ran through "
-             "`signoff sim` on the netlist that signoff extracts with R and C, without mismatch, in the run "
-             f"{run_name}. Written by `make crossings`, which CI does not run.", "",
+             "`signoff sim` on the extracted netlist with R and C that the kit's sign-off simulates, without mismatch, "
+             f"in the run at {run_name}. Written by `make crossings`, which CI does not run.", "",
              "| Limit | Worst figure | Margin | Where |", "|---|---|---|---|"]
     misses = []
-    for (row, side), (margin, value, where) in sorted(smallest.items()):
+    for (row, side), (margin, value, where) in [(key, smallest[key]) for key in
+                                                 [(row, side) for row in bounds for side in ("min", "max")] if key in smallest]:
         limit = bounds[row][0 if side == "min" else 1]
         unit = units.get(row, "")
         lines.append(f"| {row} {'at least' if side == 'min' else 'at most'} {limit:g} {unit} | {value:.4g} {unit} | "

@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import hashlib
 import math
 import re
 import statistics
@@ -153,6 +154,28 @@ def trips(found, vdd):
 def spread(kit, cell, corner, samples, folder, workers=1):
     """Mean, sigma, least and greatest of VH, VL and width over mismatch samples with the seeds 1 to samples."""
     return supply_spreads(kit, cell, [corner], samples, folder, workers)[0][corner]
+
+
+def digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise StudyError(f"{path} can't be read: {error}") from None
+
+
+def stale_extraction(netlist, layout):
+    """Why the extracted netlist does not follow the layout, from the sha256sum line that `make extracted` writes
+    beside it, or None."""
+    record = Path(netlist).with_name("schmitt.gds.sha256")
+    try:
+        words = record.read_text().split()
+    except OSError:
+        return f"{record} is missing; run make extracted"
+    if len(words) != 2 or not re.fullmatch(r"[0-9a-f]{64}", words[0]):
+        return f"{record} can't be read"
+    if words[0] != digest(layout):
+        return f"{netlist} was extracted from another {layout}; run make extracted"
+    return None
 
 
 def trip_rows(path):
@@ -333,15 +356,15 @@ def shift_bounds(path):
 
 
 def supply_conditions(smallest, every):
-    """tt at 27 C at each supply of every, and each process and temperature where a limit binds at the lowest and
-    highest supply of every."""
+    """tt at each temperature of every at the lowest and highest supply, tt at 27 C at the typical supply, and each
+    condition where a limit binds."""
     supplies = sorted({corner.vdd for corner in every})
-    found = [spice.Corner("tt", 27, vdd) for vdd in supplies]
-    pairs = [("tt", 27.0)]
+    temps = sorted({corner.temp for corner in every})
+    found = [spice.Corner("tt", temp, vdd) for temp in temps for vdd in (supplies[0], supplies[-1])]
+    found.insert(found.index(spice.Corner("tt", 27, supplies[-1])), spice.Corner("tt", 27, supplies[len(supplies) // 2]))
     for _, corner in smallest.values():
-        if (corner.process, corner.temp) not in pairs:
-            pairs.append((corner.process, corner.temp))
-            found += [spice.Corner(corner.process, corner.temp, vdd) for vdd in (supplies[0], supplies[-1])]
+        if corner not in found:
+            found.append(corner)
     return found
 
 
@@ -419,7 +442,8 @@ def report(kit, cells, limits_path, samples, folder, workers=1):
     smallest = {netlist: margins(table, bounds) for netlist, table in dc.items()}
     lines = [f"# Hysteresis study, {kit['name']}", "",
              f"Written by `make studies` from the pre-layout netlist {cells['pre-layout']} and from {cells['extracted']}, "
-             "which `make extracted` writes through `signoff extract` with wire resistance and capacitance. "
+             "which `make extracted` writes through `signoff extract` with wire resistance and capacitance, and whose "
+             f"SHA-256 begins {digest(cells['extracted'])[:16]}. "
              f"{kit['extraction']} Every figure comes from plain ngspice runs of one cell. Each .dc trip point is read "
              "where the output crosses VDD/2 on a sweep of 5 mV steps and then 1 mV steps, upward from 0 V and downward "
              "from VDD in separate sweeps. The triangle runs at 10 kHz from 0 V to VDD and back, with 15 ns steps (1 mV "
@@ -481,8 +505,8 @@ def report(kit, cells, limits_path, samples, folder, workers=1):
     spreads, again_dc = supply_spreads(kit, cells["extracted"], spots, samples, folder / "mismatch", workers)
     lines += ["", "## Mismatch", "",
               f"{samples} samples of the extracted netlist with the kit's mismatch models and seeds 1 to {samples}, at tt "
-              "and 27 C at each supply, and at each process and temperature where a limit binds on the extracted "
-              "netlist at the lowest and the highest supply.", "",
+              "at each temperature at the lowest and the highest supply and at 27 C and 3.3 V, and at each condition "
+              "where a limit binds on the extracted netlist.", "",
               "| Where | VH mean (V) | VH sigma (mV) | VL mean (V) | VL sigma (mV) | Width mean (V) | Width sigma (mV) |",
               "|---|---|---|---|---|---|---|"]
     for corner, table in spreads.items():

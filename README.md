@@ -83,9 +83,23 @@ Both kits end in `SIGNOFF PASS` in the clean-clone CI run at commit 1f2b204 (two
 
 The tran deck also prints m_overshoot_v, the largest excursion of node m past a rail at the 1 ns input edges. It was at most 0.302 V on IHP (ff, 125 C, 3.465 V) and 0.328 V on SKY130 (ff, 125 C, 3.465 V). On IHP the HV devices are specified for VGS up to 3.3 V (SG13G2 process specification, section HV-NMOS), so INV2's gate sees VDD plus this overshoot at each edge, 3.77 V there. The SKY130 rising delay is over the plan's 7 ns budget and within the 10 ns limit (design review, DR10).
 
+The study (doc/study_ihp.md, doc/study_sky130.md, written by `make studies` at commit 7c4c31a) runs the plain .dc sweeps and the 10 kHz triangle on the pre-layout netlist and on the extracted netlist that IHP's sign-off also simulates, at all 45 conditions. The .dc trip points are read on a 1 mV grid, so a difference of 1 mV between the netlists is one step.
+
+| Figure | IHP pre-layout | IHP extracted | SKY130 pre-layout | SKY130 extracted |
+|---|---|---|---|---|
+| VH, lowest | 1.8775 V, fs, -40 C, 3.135 V | 1.8775 V, same | 1.7955 V, sf, -40 C, 3.135 V | 1.7945 V, same |
+| VH, highest | 2.2265 V, sf, 125 C, 3.465 V | 2.2255 V, same | 2.3315 V, fs, 125 C, 3.465 V | 2.3315 V, same |
+| VL, lowest | 1.1105 V, fs, -40 C, 3.135 V | 1.1105 V, same | 1.0255 V, sf, -40 C, 3.135 V | 1.0265 V, same |
+| VL, highest | 1.4055 V, sf, 125 C, 3.465 V | 1.4045 V, same | 1.5115 V, fs, 125 C, 3.465 V | 1.5135 V, same |
+| Width, smallest | 0.7410 V, ff, 125 C, 3.135 V | 0.7410 V, same | 0.7420 V, ff, 125 C, 3.135 V | 0.7400 V, same |
+| Width, largest | 0.8480 V, ss, -40 C, 3.465 V | 0.8480 V, same | 0.8490 V, ss, -40 C, 3.465 V | 0.8490 V, same |
+| Largest triangle shift from .dc | +8.58 mV in VH, ss, 125 C, 3.465 V | +8.04 mV in VH, ss, 125 C, 3.135 V | -9.05 mV in VL, ss, 125 C, 3.465 V | +10.72 mV in VH, ss, 125 C, 3.465 V |
+
+The largest difference between the netlists is 1 mV on IHP and 5 mV in the SKY130 width (sf, 125 C, 3.465 V). The smallest margin of mean less 3 sigma over 40 samples at the supply extremes is that of the width at ff, 125 C, 3.135 V: 19.8 mV on IHP and 30.3 mV on SKY130. The crossings of every MOS corner with each resistor corner (doc/crossings_ihp.md, doc/crossings_sky130.md) meet every row.
+
 ## Status
 
-Both cells are sized by the tool, drawn, and signed off with every planted fault caught. The views (symbol, LEF, Verilog-A, datasheet), IHP's KLayout LVS and rule measures, the study on the extracted netlists and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
+Both cells are sized by the tool, drawn, and signed off with every planted fault caught. The study covers both netlists of both kits, the triangle, the mismatch at the supply extremes and the crossings. The views (symbol, LEF, Verilog-A, datasheet), IHP's KLayout LVS and rule measures and the op-amps are not built yet. signoff/pending lists every unmet figure and every part still to be built.
 
 ## Documents
 
