@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B8), of the review of the changes that the SKY130 cell made to the plan (S1 to S5), of the review of the windowed ramp that fits both kits into the Schmitt trigger's CI share (W1 to W5), of the third review after both kits were signed off (T1 and T2), and of the review of the sizing tool (SZ1 to SZ9). The faults met while the study was built on the extracted netlists follow (ST1 to ST3).
+The findings below come from the design review of the plan, held before design work began, in which each finding was shown with a failing case. This table records, for each finding, the case, its severity, the fix taken and the test or run that now covers it. A finding whose part is not built yet says so and names the step that will cover it. Cases from a second review of the plan (R2-1 to R2-4) follow the first review's DR1 to DR13, and after them the cases of the review of the first landed block, the IHP cell at commit 9937b58 (B1 to B8), of the review of the changes that the SKY130 cell made to the plan (S1 to S5), of the review of the windowed ramp that fits both kits into the Schmitt trigger's CI share (W1 to W5), of the third review after both kits were signed off (T1 and T2), and of the review of the sizing tool (SZ1 to SZ9). The faults met while the study was built on the extracted netlists follow (ST1 to ST3), and then the review of that change (SR1 to SR11).
 
 .. list-table::
    :header-rows: 1
@@ -251,9 +251,64 @@ The findings below come from the design review of the plan, held before design w
      - The CI run of commit c7ea643 failed the IHP sign-off: the hyst run at tt, 27 C, 3.3 V, sample 25 stopped with "Timestep too small" at 153.318 us, because a Newton iterate of an OSDI device turned NaN and every shorter retry started from it. signoff voids such a run even when the deck reruns it.
      - serious
      - With ST1 every IHP sign-off repeats the same runs. No ngspice option tried lowered the rate of about one run in a thousand (doc/notes.md, section IHP transients that stop), so the sign-off decks are unchanged. The study reruns a triangle that stops or leaves the rails with trtol = 1 and then backward Euler, and lists each rerun.
-     - ``signoff run signoff/schmitt_ihp.toml`` on the fixed netlist in every CI run. tests/test_hysteresis.py::test_triangle_runs_again_after_a_time_step_too_small, test_triangle_fails_when_every_attempt_fails and test_triangle_does_not_rerun_other_errors. A CI machine whose extraction differed from this one's would meet the rate again, and no test detects that.
+     - ``signoff run signoff/schmitt_ihp.toml`` on the fixed netlist in every CI run. tests/test_hysteresis.py::test_triangle_runs_again_after_a_time_step_too_small, test_reruns_fail_when_every_attempt_fails and test_reruns_take_no_other_error. A CI machine whose extraction differed from this one's would meet the rate again, and no test detects that.
    * - ST3
-     - On the SKY130 extracted netlist the downward fine .dc sweep of the study at tt, 27 C, 3.3 V, sample 39 found a solution with node a at -432 V (DR13's spurious solution), and the study stopped.
+     - On the SKY130 extracted netlist the downward fine .dc sweep of the study at tt, 27 C, 3.3 V, sample 39 found a solution with node a at -432 V (DR13's spurious solution), and the study stopped. At tt, 125 C, 3.465 V, sample 40, a Newton iterate of the downward sweep overflowed the behavioural body of a res_xhigh_po unit (1.03e196 V), ngspice logged the error, and the study stopped again.
      - normal
-     - A .dc sweep that finds a node 50 mV past a rail runs again with rshunt = 1e12 and then with KLU, which change Newton's path at the switching point, and the report lists each rerun. The sample passed in its second attempt with VL = 1.2445 V.
-     - tests/test_hysteresis.py::test_dc_runs_again_after_a_solution_past_a_rail, test_dc_fails_when_every_attempt_leaves_the_rails, test_dc_does_not_rerun_other_errors and test_study_fails_a_node_past_the_rails.
+     - A .dc sweep that finds a node 50 mV past a rail, or whose iterate overflows a model expression, runs again with rshunt = 1e12 and then with KLU, which change Newton's path at the switching point, and the report lists each rerun. Both samples passed in their second attempt, sample 39 with VL = 1.2445 V.
+     - tests/test_hysteresis.py::test_dc_runs_again_after_a_solution_past_a_rail, test_reruns_fail_when_every_attempt_fails, test_reruns_take_no_other_error and test_study_fails_a_node_past_the_rails.
+   * - SR1
+     - The review of the study change: nothing tied the fixed IHP netlist to the GDS that signoff checks. After a layout-only change, such as a re-route that doubles node m's load, signoff would accept the old netlist, which still matches the schematic, and sign off the old delay.
+     - serious
+     - ``make extracted`` writes the layout's SHA-256 beside the netlist, and ``make signoff`` and ``make check`` depend on it. paver.hysteresis.stale_extraction names a netlist extracted from another GDS, and pytest runs it on both kits before sign-off.
+     - tests/test_hysteresis.py::test_extracted_netlist_follows_the_layout, test_stale_extraction_is_named (missing, garbled and other records) and test_fresh_extraction_record_passes. The IHP fault layout_without_extraction removes the tie rows without extracting again and must fail ``make test-extracted``.
+   * - SR2
+     - The same review: a fault copy that kept the clean netlist could count a spec fault as caught without simulating the faulted circuit.
+     - normal
+     - The three spec faults build with ``make layout extracted``, so the copy's GDS is newer than its netlist and make extracts it again. In ``signoff run`` of the working tree that became commit 7c4c31a, the copy of r2_to_intermediate printed a width of 1.4e-05 to 0.000356 V at all 45 conditions, a measured figure of the faulted cell.
+     - signoff's faults check in every CI run.
+   * - SR3
+     - The same review: the repeatable extraction was tried only on this machine. Under a seccomp profile that refuses ``setarch -R``, or with another HOME or PDK_ROOT, CI could fail or sign off a netlist that was never run here.
+     - serious
+     - A failing setarch stops ``make extracted``, with no fallback. ``env -i`` sets HOME to /nonexistent and passes only PATH and PDK_ROOT, so CI's own HOME does not enter. The study report names the first 16 hex digits of the netlist's SHA-256, so an extraction that differs in CI fails signoff's rebuilt check at that line.
+     - signoff's rebuilt check of doc/study_ihp.md in every CI run. The recipe was not tried under a seccomp profile or with another PDK_ROOT.
+   * - SR4
+     - The same review: fixing the netlist makes a void stick. At one run in a thousand and about 500 IHP transient runs a sign-off, about 39% of layout revisions would get a netlist on which some run stops every time.
+     - serious
+     - Open. The device and bias that turn Newton's iterate NaN were not found. With the fixed netlist a revision that meets the fault fails on this machine exactly as in CI, so it is seen before a push.
+     - Not covered (ST2).
+   * - SR5
+     - The same review: at the plan's 7 s a sky130 run, the full study in CI takes about 42 minutes on two cores and breaks the 60-minute budget, so it belongs outside CI as DR3 had it.
+     - serious
+     - The study stays in CI, since signoff's rebuilt check needs its report, at the measured time: ``make studies`` ran its 1240 runs of both kits in 3.5 minutes on eight cores (26 CPU minutes, 1.3 s a run), since a plain sky130 deck here takes far less than the plan's 7 s. The CI stage times are in doc/notes.md, section CI run time.
+     - Each CI run's stage times.
+   * - SR6
+     - The same review: the mismatch set dropped tt at -40 and 125 C at the supply extremes, which the plan asks for, and spent 120 samples at supplies where no limit binds.
+     - normal
+     - The study runs 40 samples at tt at -40, 27 and 125 C at 3.135 and 3.465 V, at tt, 27 C, 3.3 V, and at each condition where a limit binds, at its own supply. The tool's predicted 3 sigma is not printed beside them.
+     - tests/test_hysteresis.py::test_supply_conditions_take_tt_at_the_extremes_and_each_binding_condition_once.
+   * - SR7
+     - The same review: the agreement of the study with signoff's ramp was cut back to tt.
+     - minor
+     - Not a fault of the change. test_ramp_agrees_with_dc still holds the schematic at tt on both kits and at four SKY130 corners (DR1, DR6), and the extracted netlist is added at tt.
+     - tests/test_hysteresis.py::test_ramp_agrees_with_dc and test_extracted_dc_agrees_with_signoffs_ramp.
+   * - SR8
+     - The same review: the study reruns a transient that signoff would void, so on IHP it reports a pass where a sign-off run fails.
+     - normal
+     - The report lists every rerun. The study's triangle deck differs from the sign-off decks, so its rerun does not predict a void in them, and the sign-off itself runs every deck on the same netlist (ST1).
+     - The rerun lines of doc/study_ihp.md and doc/study_sky130.md.
+   * - SR9
+     - The same review: wrdata writes a time column before each vector unless told otherwise, and no action was given for a refused triangle.
+     - minor
+     - The triangle sets wr_singlescale and wr_vecnames, the reader refuses any header but time and the named vectors, and a refused triangle stops the study with its reason.
+     - tests/test_hysteresis.py::test_waveform_refuses_a_missing_or_garbled_file, test_crossings_refuse_an_inverted_output and test_crossings_refuse_a_glitch.
+   * - SR10
+     - The same review: a crossing whose run voids drops out of the worst figure of its row, and the crossings are not rerun after a layout change.
+     - minor
+     - The report fails unless every row has a figure at each of the 60 conditions. IHP's typical resistor corner is written as no key. The report names the commit of its run, and no rule reruns it.
+     - tests/test_crossings.py::test_report_refuses_a_crossing_without_its_figures.
+   * - SR11
+     - The same review: both kits could share one temporary extraction folder under ``make -j2``.
+     - minor
+     - Not a fault of the change. The folder is /tmp/paver-extract- with eight hex digits of the project folder's hash and then the kit's name, and it is removed before each copy.
+     - The Makefile rule build/extracted/%/schmitt.spice.

@@ -487,8 +487,10 @@ def test_triangle_refuses_a_node_past_the_rails(tmp_path, lift, attempts):
         assert hysteresis.triangle_trips(kits.load("ihp-sg13g2"), cell, corner, tmp_path / "run").attempt == attempts
 
 
-def test_dc_runs_again_after_a_solution_past_a_rail(tmp_path, monkeypatch):
-    calls = failing_first(monkeypatch, 1, "Error: node xdut.a leaves the rails in the fine sweep dc4, -431.9 to 3.3 V")
+@pytest.mark.parametrize("message", ["Error: node xdut.a leaves the rails in the fine sweep dc4, -431.9 to 3.3 V",
+                                     "Error: 1.02952e+196, 2 out of range for ^"])
+def test_dc_runs_again_after_a_solution_past_a_rail(tmp_path, monkeypatch, message):
+    calls = failing_first(monkeypatch, 1, message)
     found = hysteresis.dc_trips(kits.load("ihp-sg13g2"), standin(tmp_path), spice.Corner("tt", 27, 3.3), tmp_path / "run")
     assert found.attempt == 2 and found.width > 0.7
     assert "itl2=1000\n" in calls[0] and "itl2=1000 rshunt=1e12\n" in calls[1]

@@ -18,7 +18,9 @@ GUARD = 0.020
 RAIL = 0.1
 RAIL_GUARD = 0.05
 DC_ATTEMPTS = ("", "rshunt=1e12", "klu")
-RERUN_DC = "The .dc sweeps ran again with other newton options after a solution past a rail, "
+# sky130's res_xhigh_po body is a behavioural source, which errs when an iterate takes it far past the rails
+EXCURSIONS = ("leaves the rails", "out of range for")
+RERUN_DC = "The .dc sweeps ran again with other newton options after a solution or an iterate past a rail, "
 ROWS = ("vh", "vl", "width")
 NETLISTS = ("pre-layout", "extracted")
 
@@ -122,8 +124,8 @@ def deck(cell, corner, attempt=0):
 def dc_trips(kit, cell, corner, folder, seed=None):
     """The fine .dc trip points of one cell at one condition.
 
-    A sweep that finds a solution past a rail runs again with the next options of DC_ATTEMPTS, which change newton's
-    path at the switching point.
+    A sweep that finds a solution past a rail, or whose newton iterate overflows a model expression on the way, runs
+    again with the next options of DC_ATTEMPTS, which change newton's path at the switching point.
     """
     if not Path(cell).is_file():
         raise StudyError(f"cell netlist {cell} is missing")
@@ -132,7 +134,7 @@ def dc_trips(kit, cell, corner, folder, seed=None):
             log = spice.run(kit, corner, deck(cell, corner, attempt), Path(folder) / f"attempt_{attempt + 1}" if attempt
                             else folder, seed)
         except spice.SpiceError as error:
-            if "leaves the rails" not in str(error) or attempt == len(DC_ATTEMPTS) - 1:
+            if not any(sign in str(error) for sign in EXCURSIONS) or attempt == len(DC_ATTEMPTS) - 1:
                 raise
             continue
         found = trips(spice.values(log), corner.vdd)

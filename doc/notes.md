@@ -190,7 +190,7 @@ The CI run of commit c7ea643 failed its IHP sign-off because the hyst run at tt,
 | tran, the 45 conditions without mismatch, on each of the 9 netlists | 0 of 405 | 1 of 405 (fs, 125 C, 3.465 V) |
 | the study's triangle, 45 conditions and seeds 1 and 2, on each of the 9 netlists | not run to the end | 3 of 1215 |
 
-These runs replayed signoff's stored decks of that CI run with each netlist in place of its own. trtol = 1 on the first attempt with KLU gave 0 of 1215 triangles and 3 of 1080 hyst runs, and 1e-17 F from every node to ground (`cshunt`) gave 1 of 660 hyst runs against 2 of 660 without it. At about one run in a thousand and some 500 IHP transient runs a sign-off, a fresh extraction in every sign-off failed one CI run in several. The fixed netlist of section Extraction makes every IHP sign-off repeat the same runs, which pass on this machine. The study reruns a triangle that stops or leaves the rails with trtol = 1 and then with backward Euler, and a .dc sweep that finds a solution past a rail with rshunt = 1e12 and then with KLU, and its report lists each rerun.
+These runs replayed signoff's stored decks of that CI run with each netlist in place of its own. trtol = 1 on the first attempt with KLU gave 0 of 1215 triangles and 3 of 1080 hyst runs, and 1e-17 F from every node to ground (`cshunt`) gave 1 of 660 hyst runs against 2 of 660 without it. At about one run in a thousand and some 500 IHP transient runs a sign-off, a fresh extraction in every sign-off failed one CI run in several. The fixed netlist of section Extraction makes every IHP sign-off repeat the same runs, which pass on this machine. The study reruns a triangle that stops or leaves the rails with trtol = 1 and then with backward Euler, and a .dc sweep that finds a solution past a rail, or whose iterate overflows a model expression, with rshunt = 1e12 and then with KLU, and its report lists each rerun.
 
 ## CI run time
 

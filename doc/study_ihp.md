@@ -1,6 +1,6 @@
 # Hysteresis study, ihp-sg13g2
 
-Written by `make studies` from the pre-layout netlist cells/schmitt_ihp.spice and from build/extracted/ihp/schmitt.spice, which `make extracted` writes through `signoff extract` with wire resistance and capacitance. Magic's IHP technology gives poly, diffusion and NWell no sheet resistance, so the extracted resistors are those of the metals, the cuts and the substrate (3 kOhm/sq). Every figure comes from plain ngspice runs of one cell. Each .dc trip point is read where the output crosses VDD/2 on a sweep of 5 mV steps and then 1 mV steps, upward from 0 V and downward from VDD in separate sweeps. The triangle runs at 10 kHz from 0 V to VDD and back, with 15 ns steps (1 mV of the input at 3.3 V) and 100 fF on the output, and its trip points are the input where the output crosses VDD/2 rising and falling.
+Written by `make studies` from the pre-layout netlist cells/schmitt_ihp.spice and from build/extracted/ihp/schmitt.spice, which `make extracted` writes through `signoff extract` with wire resistance and capacitance, and whose SHA-256 begins 8aeefa8c8a5885c2. Magic's IHP technology gives poly, diffusion and NWell no sheet resistance, so the extracted resistors are those of the metals, the cuts and the substrate (3 kOhm/sq). Every figure comes from plain ngspice runs of one cell. Each .dc trip point is read where the output crosses VDD/2 on a sweep of 5 mV steps and then 1 mV steps, upward from 0 V and downward from VDD in separate sweeps. The triangle runs at 10 kHz from 0 V to VDD and back, with 15 ns steps (1 mV of the input at 3.3 V) and 100 fF on the output, and its trip points are the input where the output crosses VDD/2 rising and falling.
 
 ## Trip points
 
@@ -138,20 +138,20 @@ The specification allows 30 mV between a transient and a DC trip point in VH and
 
 ## Mismatch
 
-40 samples of the extracted netlist with the kit's mismatch models and seeds 1 to 40, at tt and 27 C at each supply, and at each process and temperature where a limit binds on the extracted netlist at the lowest and the highest supply.
+40 samples of the extracted netlist with the kit's mismatch models and seeds 1 to 40, at tt at each temperature at the lowest and the highest supply and at 27 C and 3.3 V, and at each condition where a limit binds on the extracted netlist.
 
 | Where | VH mean (V) | VH sigma (mV) | VL mean (V) | VL sigma (mV) | Width mean (V) | Width sigma (mV) |
 |---|---|---|---|---|---|---|
+| tt, -40 C, 3.135 V | 1.9230 | 4.14 | 1.1560 | 4.33 | 0.7669 | 6.84 |
+| tt, -40 C, 3.465 V | 2.1178 | 4.49 | 1.2767 | 4.69 | 0.8411 | 7.55 |
 | tt, 27 C, 3.135 V | 1.9378 | 4.09 | 1.1770 | 4.23 | 0.7609 | 6.71 |
 | tt, 27 C, 3.3 V | 2.0383 | 4.34 | 1.2410 | 4.39 | 0.7972 | 7.11 |
 | tt, 27 C, 3.465 V | 2.1384 | 4.45 | 1.3055 | 4.58 | 0.8329 | 7.44 |
+| tt, 125 C, 3.135 V | 1.9712 | 4.19 | 1.2230 | 4.16 | 0.7482 | 6.67 |
+| tt, 125 C, 3.465 V | 2.1776 | 4.48 | 1.3596 | 4.40 | 0.8180 | 7.26 |
 | fs, -40 C, 3.135 V | 1.8772 | 3.96 | 1.1114 | 4.45 | 0.7658 | 6.84 |
-| fs, -40 C, 3.465 V | 2.0688 | 4.41 | 1.2292 | 4.70 | 0.8396 | 7.49 |
-| sf, 125 C, 3.135 V | 2.0157 | 4.12 | 1.2664 | 4.07 | 0.7493 | 6.60 |
 | sf, 125 C, 3.465 V | 2.2250 | 4.68 | 1.4055 | 4.42 | 0.8195 | 7.49 |
 | ff, 125 C, 3.135 V | 1.9649 | 4.12 | 1.2252 | 4.19 | 0.7397 | 6.62 |
-| ff, 125 C, 3.465 V | 2.1686 | 4.48 | 1.3603 | 4.47 | 0.8083 | 7.24 |
-| ss, -40 C, 3.135 V | 1.9250 | 4.14 | 1.1547 | 4.36 | 0.7704 | 6.94 |
 | ss, -40 C, 3.465 V | 2.1225 | 4.50 | 1.2761 | 4.63 | 0.8465 | 7.56 |
 
 Every sample ran in its first attempt.

@@ -1,6 +1,6 @@
 # Hysteresis study, sky130
 
-Written by `make studies` from the pre-layout netlist cells/schmitt_sky130.spice and from build/extracted/sky130/schmitt.spice, which `make extracted` writes through `signoff extract` with wire resistance and capacitance. Magic's sky130 technology extracts the sheet resistance of every conductor, from diffusion and poly to the metals. Every figure comes from plain ngspice runs of one cell. Each .dc trip point is read where the output crosses VDD/2 on a sweep of 5 mV steps and then 1 mV steps, upward from 0 V and downward from VDD in separate sweeps. The triangle runs at 10 kHz from 0 V to VDD and back, with 15 ns steps (1 mV of the input at 3.3 V) and 100 fF on the output, and its trip points are the input where the output crosses VDD/2 rising and falling.
+Written by `make studies` from the pre-layout netlist cells/schmitt_sky130.spice and from build/extracted/sky130/schmitt.spice, which `make extracted` writes through `signoff extract` with wire resistance and capacitance, and whose SHA-256 begins 5da76be78cd41b53. Magic's sky130 technology extracts the sheet resistance of every conductor, from diffusion and poly to the metals. Every figure comes from plain ngspice runs of one cell. Each .dc trip point is read where the output crosses VDD/2 on a sweep of 5 mV steps and then 1 mV steps, upward from 0 V and downward from VDD in separate sweeps. The triangle runs at 10 kHz from 0 V to VDD and back, with 15 ns steps (1 mV of the input at 3.3 V) and 100 fF on the output, and its trip points are the input where the output crosses VDD/2 rising and falling.
 
 ## Trip points
 
@@ -138,23 +138,23 @@ The specification allows 30 mV between a transient and a DC trip point in VH and
 
 ## Mismatch
 
-40 samples of the extracted netlist with the kit's mismatch models and seeds 1 to 40, at tt and 27 C at each supply, and at each process and temperature where a limit binds on the extracted netlist at the lowest and the highest supply.
+40 samples of the extracted netlist with the kit's mismatch models and seeds 1 to 40, at tt at each temperature at the lowest and the highest supply and at 27 C and 3.3 V, and at each condition where a limit binds on the extracted netlist.
 
 | Where | VH mean (V) | VH sigma (mV) | VL mean (V) | VL sigma (mV) | Width mean (V) | Width sigma (mV) |
 |---|---|---|---|---|---|---|
+| tt, -40 C, 3.135 V | 1.8898 | 3.44 | 1.1205 | 3.12 | 0.7693 | 3.10 |
+| tt, -40 C, 3.465 V | 2.1068 | 3.68 | 1.2611 | 3.23 | 0.8457 | 3.54 |
 | tt, 27 C, 3.135 V | 1.9373 | 3.56 | 1.1741 | 3.19 | 0.7632 | 3.33 |
 | tt, 27 C, 3.3 V | 2.0474 | 3.64 | 1.2469 | 3.21 | 0.8005 | 3.46 |
 | tt, 27 C, 3.465 V | 2.1571 | 3.65 | 1.3201 | 3.23 | 0.8370 | 3.62 |
+| tt, 125 C, 3.135 V | 2.0117 | 3.68 | 1.2644 | 3.15 | 0.7473 | 3.23 |
+| tt, 125 C, 3.465 V | 2.2353 | 3.82 | 1.4209 | 3.26 | 0.8144 | 3.54 |
 | sf, -40 C, 3.135 V | 1.7955 | 3.42 | 1.0270 | 3.21 | 0.7685 | 3.30 |
-| sf, -40 C, 3.465 V | 2.0111 | 3.57 | 1.1671 | 3.23 | 0.8439 | 3.55 |
-| fs, 125 C, 3.135 V | 2.1079 | 3.72 | 1.3586 | 3.16 | 0.7493 | 3.18 |
 | fs, 125 C, 3.465 V | 2.3314 | 3.82 | 1.5143 | 3.23 | 0.8171 | 3.53 |
 | ff, 125 C, 3.135 V | 2.0163 | 3.65 | 1.2767 | 3.16 | 0.7396 | 3.11 |
-| ff, 125 C, 3.465 V | 2.2375 | 3.79 | 1.4341 | 3.33 | 0.8035 | 3.42 |
-| ss, -40 C, 3.135 V | 1.8840 | 3.58 | 1.1127 | 3.15 | 0.7713 | 3.20 |
 | ss, -40 C, 3.465 V | 2.1021 | 3.57 | 1.2537 | 3.27 | 0.8484 | 3.54 |
 
-The .dc sweeps ran again with other newton options after a solution past a rail, tt, 27 C, 3.3 V, sample 39 (attempt 2).
+The .dc sweeps ran again with other newton options after a solution or an iterate past a rail, tt, 27 C, 3.3 V, sample 39 (attempt 2); tt, 125 C, 3.465 V, sample 40 (attempt 2).
 
 | Limit | Mean less or plus 3 sigma (V) | Margin (mV) | Where |
 |---|---|---|---|
