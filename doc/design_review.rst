@@ -26,7 +26,7 @@ The findings below come from the design review of the plan, held before design w
      - Signing off in both ``make`` and ``make check`` and counting too few runs put CI near 58 minutes on 2 cores before installs.
      - serious
      - .ci/run builds the inputs of sign-off without signing off and then runs ``make check``, which runs ``signoff run`` once per kit. Bistable is in the hyst deck and delay in the tran deck, so each run loads the models once. Every stage prints its wall time. To fit the Schmitt share of 36 minutes with the faults of both kits, the ramps move slowly only through a window round each trip point's limits (W1), and the tran deck holds the ramp copies at their rails during the triangle run (W4).
-     - Each CI run's stage times. IHP alone on two cores: 504 s with C extraction (clean-clone run at commit 6ce6195), and 1028 s with R and C and ten faults (clean-clone run at commit b819d79: 703 s of rows, 296 s of faults). R and C make a hyst run 1.3 times and a tran run 1.6 times as long on one core. Both kits on two cores, clean-clone run at commit 1ab0104: 1993 s in all, of which 184 s for the two .dc studies, 53 s of pytest, 893 s for IHP (614 s of rows, 279 s of faults) and 851 s for SKY130 (rows only). The SKY130 faults then came, and the share of 36 minutes for both kits' sign-off with faults was met as follows. The plan's SKY130 model load of 4.4 to 5 s is not seen with signoff's model files: a sign-off deck cut down to one .op ran in 0.25 s, so the time is in the transients. Of the 330 runs a kit, 240 are mismatch samples of the hyst deck, 45 the hyst deck at the corners and 45 the tran deck, and each of the three width-row faults runs the hyst deck 45 times. The ramps now move slowly only through a window round each trip point's limits (W1), 328 us of ramp instead of 1 ms, and the tran deck holds the ramp copies at their rails during the triangle run (W4). On one core, at tt, 27 C, 3.3 V on the extracted netlists, a hyst run fell from 4.19 to 1.78 s on SKY130 and from 3.14 to 1.45 s on IHP, and a tran run from 9.46 to 7.92 s and from 6.99 to 5.98 s. The tran run is now most of the rest, in its 105 us triangle at 15 ns steps. Clean-clone run at commit de42ed8 on two cores, with every fault of both kits: 1416 s in all, of which 205 s for the two .dc studies, 42 s of pytest, 514 s for IHP (376 s of rows, 137 s of ten faults) and 642 s for SKY130 (457 s of rows, 185 s of nine faults). Both sign-offs took 1156 s (19.3 minutes) against the share of 36 minutes. No row, condition, sample or fault was dropped. With the sizing tool, clean-clone run at commit 1f2b204 on two cores: 1757 s in all, of which 132 s for the 180 tables, 139 s for the sizing of both kits, 173 s for the studies, 85 s of pytest, 564 s for IHP (387 s of rows, 177 s of 13 faults) and 649 s for SKY130 (438 s of rows, 210 s of 12 faults), doc/notes.md, section CI run time.
+     - Each CI run's stage times. IHP alone on two cores: 504 s with C extraction (clean-clone run at commit 6ce6195), and 1028 s with R and C and ten faults (clean-clone run at commit b819d79: 703 s of rows, 296 s of faults). R and C make a hyst run 1.3 times and a tran run 1.6 times as long on one core. Both kits on two cores, clean-clone run at commit 1ab0104: 1993 s in all, of which 184 s for the two .dc studies, 53 s of pytest, 893 s for IHP (614 s of rows, 279 s of faults) and 851 s for SKY130 (rows only). The SKY130 faults then came, and the share of 36 minutes for both kits' sign-off with faults was met as follows. The plan's SKY130 model load of 4.4 to 5 s is not seen with signoff's model files: a sign-off deck cut down to one .op ran in 0.25 s, so the time is in the transients. Of the 330 runs a kit, 240 are mismatch samples of the hyst deck, 45 the hyst deck at the corners and 45 the tran deck, and each of the three width-row faults runs the hyst deck 45 times. The ramps now move slowly only through a window round each trip point's limits (W1), 328 us of ramp instead of 1 ms, and the tran deck holds the ramp copies at their rails during the triangle run (W4). On one core, at tt, 27 C, 3.3 V on the extracted netlists, a hyst run fell from 4.19 to 1.78 s on SKY130 and from 3.14 to 1.45 s on IHP, and a tran run from 9.46 to 7.92 s and from 6.99 to 5.98 s. The tran run is now most of the rest, in its 105 us triangle at 15 ns steps. Clean-clone run at commit de42ed8 on two cores, with every fault of both kits: 1416 s in all, of which 205 s for the two .dc studies, 42 s of pytest, 514 s for IHP (376 s of rows, 137 s of ten faults) and 642 s for SKY130 (457 s of rows, 185 s of nine faults). Both sign-offs took 1156 s (19.3 minutes) against the share of 36 minutes. No row, condition, sample or fault was dropped. With the sizing tool, clean-clone run at commit 1f2b204 on two cores: 1757 s in all, of which 132 s for the 180 tables, 139 s for the sizing of both kits, 173 s for the studies, 85 s of pytest, 564 s for IHP (387 s of rows, 177 s of 13 faults) and 649 s for SKY130 (438 s of rows, 210 s of 12 faults), doc/notes.md, section CI run time. With the study of both netlists in CI, clean-clone run at commit bb65a20 on two cores: 2314 s in all, of which 800 s for the studies, 529 s for IHP and 603 s for SKY130.
    * - DR4
      - signoff runs LVS with Magic and netgen only, while the specification asks for the kit's KLayout LVS deck on SG13G2.
      - normal
@@ -280,7 +280,7 @@ The findings below come from the design review of the plan, held before design w
    * - SR5
      - The same review: at the plan's 7 s a sky130 run, the full study in CI takes about 42 minutes on two cores and breaks the 60-minute budget, so it belongs outside CI as DR3 had it.
      - serious
-     - The study stays in CI, since signoff's rebuilt check needs its report, at the measured time: ``make studies`` ran its 1240 runs of both kits in 3.5 minutes on eight cores (26 CPU minutes, 1.3 s a run), since a plain sky130 deck here takes far less than the plan's 7 s. The CI stage times are in doc/notes.md, section CI run time.
+     - The study stays in CI, since signoff's rebuilt check needs its report, at the measured time: ``make studies`` ran its 1240 runs of both kits in 3.5 minutes on eight cores (26 CPU minutes, 1.3 s a run), since a plain sky130 deck here takes far less than the plan's 7 s. In the clean-clone run at commit bb65a20 on two cores the study took 800 s and the whole run 2314 s (doc/notes.md, section CI run time).
      - Each CI run's stage times.
    * - SR6
      - The same review: the mismatch set dropped tt at -40 and 125 C at the supply extremes, which the plan asks for, and spent 120 samples at supplies where no limit binds.

@@ -18,7 +18,7 @@ paver needs Python 3.11 with numpy, scipy, pandas, klayout and pytest, ngspice 4
     make          # device tables, sizing, layouts and studies, then sign-off of each kit
     make check    # pytest, then signoff run for each kit, then signoff/pending
 
-signoff runs DRC, LVS, R and C extraction, every row of the specification and the planted faults, and prints one line a check. Its last line is the verdict: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. `make check` prints signoff/pending last. `.ci/run` installs the Debian and Python packages (the latter into a virtual environment under build/), builds the tables, the sized cells, the layouts and the studies, and runs `make check` with an empty HOME, printing the wall time of each stage.
+signoff runs DRC, LVS, R and C extraction, every row of the specification and the planted faults, and prints one line a check. On IHP the rows run on the netlist of `make extracted`, signoff's own extraction made repeatable, because Magic's IHP extraction differs from run to run and about one IHP transient run in a thousand stops on some of its netlists (doc/notes.md, sections Extraction and IHP transients that stop). Its last line is the verdict: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. `make check` prints signoff/pending last. `.ci/run` installs the Debian and Python packages (the latter into a virtual environment under build/), builds the tables, the sized cells, the layouts and the studies, and runs `make check` with an empty HOME, printing the wall time of each stage.
 
 | Target | Result |
 |---|---|
@@ -41,25 +41,25 @@ signoff compares the committed cell netlists, sizing reports, studies and table 
 
 ## Results
 
-Both kits end in `SIGNOFF PASS` in the clean-clone CI run at commit 1f2b204 (two cores, `taskset -c 0,1`, empty HOME), with every planted fault caught, 13 on IHP and 12 on SKY130. Each row's worst figure over its conditions and samples, on the netlist that Magic extracts with R and C:
+Both kits end in `SIGNOFF PASS` in the clean-clone CI run at commit bb65a20 (two cores, `taskset -c 0,1`, empty HOME, 2314 s in all), with every planted fault caught, 14 on IHP and 12 on SKY130. Each row's worst figure over its conditions and samples, on the netlist that Magic extracts with R and C:
 
 | IHP SG13G2 | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
 | vh | at least 1.75, at most 2.4 V | 1.8776 V | fs, -40 C, 3.135 V | 127.6 mV |
 | vl | at least 0.9, at most 1.55 V | 1.4046 V | sf, 125 C, 3.465 V | 145.4 mV |
-| width | at least 0.7, at most 0.95 V | 0.74109 V | ff, 125 C, 3.135 V | 41.1 mV |
-| vh_spread | at most 0.02 V | 0.0043603 V | tt, 125 C, 3.3 V, sigma of 40 samples | 15.6 mV |
+| width | at least 0.7, at most 0.95 V | 0.74035 V | ff, 125 C, 3.135 V | 40.4 mV |
+| vh_spread | at most 0.02 V | 0.0043326 V | tt, 125 C, 3.3 V, sigma of 40 samples | 15.7 mV |
 | delay_rise | at most 10 ns | 6.34 ns | ss, -40 C, 3.135 V | 3.66 ns |
 | delay_fall | at most 10 ns | 5.556 ns | ss, -40 C, 3.135 V | 4.444 ns |
-| tran_vh | at most 30 mV | 7.586 mV | ss, 125 C, 3.135 V | 22.41 mV |
-| tran_vl | at most 30 mV | 7.64 mV | sf, 125 C, 3.465 V | 22.36 mV |
+| tran_vh | at most 30 mV | 7.587 mV | ss, 125 C, 3.135 V | 22.41 mV |
+| tran_vl | at most 30 mV | 7.725 mV | ss, 125 C, 3.3 V | 22.27 mV |
 | bistable | at least 2.8 V | 3.1256 V | ff, 125 C, 3.135 V | 325.6 mV |
 | area | at most 3000 um2 | 1069.9 um2 | the bounding box of schmitt | 1930 um2 |
 | predict_vh | at most 60 mV | 0.154 mV | tt | 59.85 mV |
 | predict_vl | at most 60 mV | 0.359 mV | tt | 59.64 mV |
 | vh_low_3sigma | at least 1.75 V | 1.8649 V | fs, -40 C, 3.135 V, mean and 3 sigma of 40 samples | 114.9 mV |
-| vl_high_3sigma | at most 1.55 V | 1.417 V | sf, 125 C, 3.465 V, mean and 3 sigma of 40 samples | 133.0 mV |
-| width_low_3sigma | at least 0.7 V | 0.72437 V | ff, 125 C, 3.135 V, mean and 3 sigma of 40 samples | 24.4 mV |
+| vl_high_3sigma | at most 1.55 V | 1.4171 V | sf, 125 C, 3.465 V, mean and 3 sigma of 40 samples | 132.9 mV |
+| width_low_3sigma | at least 0.7 V | 0.72439 V | ff, 125 C, 3.135 V, mean and 3 sigma of 40 samples | 24.4 mV |
 | bistable_samples | at least 2.8 V | 3.2918 V | tt, 125 C, 3.3 V, sample 4 | 491.8 mV |
 
 | SKY130 | Limit | Worst | Where | Margin |
@@ -83,7 +83,7 @@ Both kits end in `SIGNOFF PASS` in the clean-clone CI run at commit 1f2b204 (two
 
 The tran deck also prints m_overshoot_v, the largest excursion of node m past a rail at the 1 ns input edges. It was at most 0.302 V on IHP (ff, 125 C, 3.465 V) and 0.328 V on SKY130 (ff, 125 C, 3.465 V). On IHP the HV devices are specified for VGS up to 3.3 V (SG13G2 process specification, section HV-NMOS), so INV2's gate sees VDD plus this overshoot at each edge, 3.77 V there. The SKY130 rising delay is over the plan's 7 ns budget and within the 10 ns limit (design review, DR10).
 
-The study (doc/study_ihp.md, doc/study_sky130.md, written by `make studies` at commit 7c4c31a) runs the plain .dc sweeps and the 10 kHz triangle on the pre-layout netlist and on the extracted netlist that IHP's sign-off also simulates, at all 45 conditions. The .dc trip points are read on a 1 mV grid, so a difference of 1 mV between the netlists is one step.
+The study (doc/study_ihp.md, doc/study_sky130.md, written by `make studies` at commit bb65a20) runs the plain .dc sweeps and the 10 kHz triangle on the pre-layout netlist and on the extracted netlist that IHP's sign-off also simulates, at all 45 conditions. The .dc trip points are read on a 1 mV grid, so a difference of 1 mV between the netlists is one step.
 
 | Figure | IHP pre-layout | IHP extracted | SKY130 pre-layout | SKY130 extracted |
 |---|---|---|---|---|

@@ -194,6 +194,8 @@ These runs replayed signoff's stored decks of that CI run with each netlist in p
 
 ## CI run time
 
+The clean-clone run at commit bb65a20, held to two cores (`taskset -c 0,1`) with an empty HOME, took 2314 s: 13 s of installs and layouts, 134 s for the tables, 123 s for the sizing, 800 s for the two studies on both netlists (1240 runs), 111 s of pytest (529 tests and 1 expected failure), 529 s for schmitt_ihp (359 s of rows and 170 s of its 14 planted faults) and 603 s for schmitt_sky130 (404 s of rows and 198 s of its 12 faults). Both sign-offs ended in `SIGNOFF PASS`, and no transient of either took a second attempt. The study's 800 s is 627 s more than the .dc study of 1f2b204 took, and the run stays 22 minutes inside the 60-minute limit. The installs, tables, sizing, layouts, studies and pytest took 1181 s, over the plan's 8-minute share, which did not count the study of both netlists in CI.
+
 The clean-clone run at commit 1f2b204, held to two cores (`taskset -c 0,1`) with an empty HOME and nothing else on those cores, took 1757 s: 13 s of installs and layouts, 132 s for the 180 tables of both kits, 139 s for the sizing of both kits (`make cells`), 173 s for the two .dc studies, 85 s of pytest (457 tests), 564 s for schmitt_ihp (387 s of rows and 177 s of its 13 planted faults) and 649 s for schmitt_sky130 (438 s of rows and 210 s of its 12 faults). That is 29.3 minutes of the 50-minute budget. The two sign-offs take 20.2 of the 36 minutes that the plan gives the Schmitt trigger. Installs, tables, sizing, layouts, studies and pytest take 543 s, 63 s over the plan's 8 minutes for them, within the 3 minutes of margin. The three table widths and the sizing added 224 s (design review, SZ1).
 
 Before the sizing tool, on a clean clone held to two cores of an 8-core machine (`taskset -c 0,1`), with an empty HOME and nothing else on those cores, the run of 2026-12-25 at commit de42ed8 took 1416 s: 13 s of installs and layouts, 205 s for the two .dc studies, 42 s of pytest, 514 s for schmitt_ihp (376 s of specification rows and 137 s of its ten planted faults) and 642 s for schmitt_sky130 (457 s of rows and 185 s of its nine faults). That is 24 minutes of the 50-minute budget, and the two sign-offs take 19.3 of the 36 minutes that the plan gives the Schmitt trigger. The run at commit 638fb92, which adds the device tables, took 1491 s: 13 s of installs and layouts, 47 s for the tables of both kits, 186 s for the studies, 55 s of pytest, 507 s for schmitt_ihp (361 s of rows, 145 s of faults) and 682 s for schmitt_sky130 (486 s of rows, 195 s of faults). The run at commit 1ab0104, with the 1 ms ramps and without the SKY130 faults, took 1993 s (893 s for schmitt_ihp and 851 s for schmitt_sky130). On one core, one run at tt, 27 C, 3.3 V on the extracted netlists takes 1.78 s (hyst) and 7.92 s (tran) on SKY130 and 1.45 s and 5.98 s on IHP, against 4.19, 9.46, 3.14 and 6.99 s with the 1 ms ramps. doc/design_review.rst (DR3) gives the accounting.
