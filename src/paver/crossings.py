@@ -8,7 +8,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from . import kits, spice
+from . import hysteresis, kits, spice
 
 # the resistor corners of each kit and the corner keys that select them; typical is the kit's default
 PASSIVES = {"ihp-sg13g2": {"typ": {}, "bcs": {"res": "bcs", "cap": "bcs"}, "wcs": {"res": "wcs", "cap": "wcs"}},
@@ -75,14 +75,9 @@ def values(path):
 def worst(found, bounds, expected=None):
     """{(row, 'min' or 'max'): (margin, value, condition)} with the smallest margin to each limit of each row; a row
     of bounds that no run printed, or that lacks a figure at one of the expected conditions, raises."""
-    smallest = {}
-    for row, process, passive, temp, vdd, value in found:
-        if row not in bounds:
-            continue
-        low, high = bounds[row]
-        for side, margin in (("min", None if low is None else value - low), ("max", None if high is None else high - value)):
-            if margin is not None and ((row, side) not in smallest or margin < smallest[row, side][0]):
-                smallest[row, side] = (margin, value, f"{process}, res {passive}, {temp:g} C, {vdd:g} V")
+    entries = ((row, value, value, (value, f"{process}, res {passive}, {temp:g} C, {vdd:g} V"))
+               for row, process, passive, temp, vdd, value in found if row in bounds)
+    smallest = {key: (margin, *where) for key, (margin, where) in hysteresis.tightest(entries, bounds).items()}
     missing = sorted({row for row in bounds} - {row for row, _ in smallest})
     if missing:
         raise CrossingError(f"no run printed the rows {', '.join(missing)}")
@@ -136,8 +131,7 @@ def report(design, kit_name, limits_path, found, run_name):
                                                  [(row, side) for row in bounds for side in ("min", "max")] if key in smallest]:
         limit = bounds[row][0 if side == "min" else 1]
         unit = units.get(row, "")
-        lines.append(f"| {row} {'at least' if side == 'min' else 'at most'} {limit:g} {unit} | {value:.4g} {unit} | "
-                     f"{margin:.4g} {unit} | {where} |")
+        lines.append(f"| {hysteresis.limit_text(row, side, limit, unit)} | {value:.4g} {unit} | {margin:.4g} {unit} | {where} |")
         if margin < 0:
             misses.append(f"{row} is {value:.4g} {unit} at {where}")
     lines += ["", "Every row is met at every crossing." if not misses else "Rows missed: " + "; ".join(misses) + "."]

@@ -17,7 +17,7 @@ FINE = 0.001
 GUARD = 0.020
 RAIL = 0.1
 RAIL_GUARD = 0.05
-DC_ATTEMPTS = ("", "rshunt=1e12", "klu")
+DC_ATTEMPTS = ("", " rshunt=1e12", " klu")
 # sky130's res_xhigh_po body is a behavioural source, which errs when an iterate takes it far past the rails
 EXCURSIONS = ("leaves the rails", "out of range for")
 RERUN_DC = "The .dc sweeps ran again with other newton options after a solution or an iterate past a rail, "
@@ -37,7 +37,7 @@ DECK = """\
 * newton gets 1000 iterations from the neighbouring point, and then source stepping, because newton cut short
 * at a switching point and gmin stepping both found solutions far off the rails on sky130, where the kit's
 * res_xhigh_po turns negative
-.option gminsteps=0 itl2=1000 {extra}
+.option gminsteps=0 itl2=1000{extra}
 .include {cell}
 vsupply vdd 0 {{vdd}}
 vin in 0 0
@@ -118,7 +118,7 @@ class StudyError(Exception):
 
 def deck(cell, corner, attempt=0):
     return DECK.format(cell=Path(cell).resolve(), vdd=corner.vdd, half=corner.vdd / 2, coarse=COARSE, fine=FINE, guard=GUARD,
-                       rail_guard=RAIL_GUARD, extra=DC_ATTEMPTS[attempt]).replace(" \n", "\n", 1)
+                       rail_guard=RAIL_GUARD, extra=DC_ATTEMPTS[attempt])
 
 
 def dc_trips(kit, cell, corner, folder, seed=None):
@@ -217,16 +217,22 @@ def specified_conditions(path):
     return [spice.Corner(process, temp, vdd) for process in processes for temp in temps for vdd in supplies]
 
 
+def tightest(entries, bounds):
+    """The smallest margin to each limit of bounds {row: (min, max)} and where it is, from (row, value held to the
+    minimum, value held to the maximum, where) entries: {(row, 'min' or 'max'): (margin, where)}, the first of equals."""
+    found = {}
+    for row, lower, upper, where in entries:
+        low, high = bounds[row]
+        for side, margin in (("min", None if low is None else lower - low), ("max", None if high is None else high - upper)):
+            if margin is not None and ((row, side) not in found or margin < found[row, side][0]):
+                found[row, side] = (margin, where)
+    return found
+
+
 def margins(table, bounds):
     """The smallest margin to each limit and where it is: {(row, 'min' or 'max'): (margin, condition)}."""
-    found = {}
-    for condition, trip in table.items():
-        for row, (low, high) in bounds.items():
-            value = getattr(trip, row)
-            for side, margin in (("min", None if low is None else value - low), ("max", None if high is None else high - value)):
-                if margin is not None and ((row, side) not in found or margin < found[row, side][0]):
-                    found[row, side] = (margin, condition)
-    return found
+    return tightest(((row, getattr(trip, row), getattr(trip, row), condition) for condition, trip in table.items()
+                     for row in bounds), bounds)
 
 
 MARGIN_LINE = re.compile(r"^\| (\w+) at (least|most) [-+0-9.e]+ V \| -?[0-9.]+ \| [^|]+ \| (-?[0-9.]+) \| (\w+), (-?[0-9.]+) C, "
@@ -252,13 +258,6 @@ def binding(path):
     if not found:
         raise StudyError(f"study {path}: the margins table is empty")
     return found
-
-
-def conditions(kit, cell, every, folder, workers=1):
-    """The fine trip points at each of the conditions every."""
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        found = pool.map(lambda corner: dc_trips(kit, cell, corner, Path(folder) / f"{corner.process}_{corner.temp:g}_{corner.vdd:g}"), every)
-        return dict(zip(every, found))
 
 
 def triangle_deck(cell, corner, attempt=0):
@@ -373,15 +372,8 @@ def supply_conditions(smallest, every):
 def three_sigma(spreads, bounds):
     """The smallest margin of mean less 3 sigma to each lower limit and of mean plus 3 sigma to each upper one, and
     where it is: {(row, 'min' or 'max'): (margin, condition)}."""
-    found = {}
-    for condition, table in spreads.items():
-        for row, (low, high) in bounds.items():
-            mean, sigma = table[row][:2]
-            for side, margin in (("min", None if low is None else mean - 3 * sigma - low),
-                                 ("max", None if high is None else high - mean - 3 * sigma)):
-                if margin is not None and ((row, side) not in found or margin < found[row, side][0]):
-                    found[row, side] = (margin, condition)
-    return found
+    return tightest(((row, table[row][0] - 3 * table[row][1], table[row][0] + 3 * table[row][1], condition)
+                     for condition, table in spreads.items() for row in bounds), bounds)
 
 
 def statistics_of(found):
@@ -391,6 +383,10 @@ def statistics_of(found):
         column = [getattr(trip, name) for trip in found]
         table[name] = (statistics.fmean(column), statistics.stdev(column), min(column), max(column))
     return table
+
+
+def limit_text(row, side, limit, unit="V"):
+    return f"{row} {'at least' if side == 'min' else 'at most'} {limit:g} {unit}".rstrip()
 
 
 def signed(volts, digits):
@@ -426,8 +422,8 @@ def supply_spreads(kit, cell, every, samples, folder, workers=1):
     jobs = [(dc_trips, (kit, cell, corner, folder / folder_of(corner) / f"sample_{seed}", seed))
             for corner in every for seed in range(1, samples + 1)]
     found = run_all(jobs, workers)
-    again = [f"{corner}, sample {seed} (attempt {found[index * samples + seed - 1].attempt})"
-             for index, corner in enumerate(every) for seed in range(1, samples + 1) if found[index * samples + seed - 1].attempt > 1]
+    again = [f"{arguments[2]}, sample {arguments[4]} (attempt {trips.attempt})" for (_, arguments), trips in zip(jobs, found)
+             if trips.attempt > 1]
     return {corner: statistics_of(found[index * samples:(index + 1) * samples]) for index, corner in enumerate(every)}, again
 
 
@@ -476,8 +472,8 @@ def report(kit, cells, limits_path, samples, folder, workers=1):
         row, side = key
         limit = bounds[row][0 if side == "min" else 1]
         before, after = smallest["pre-layout"][key], smallest["extracted"][key]
-        lines.append(f"| {row} {'at least' if side == 'min' else 'at most'} {limit:g} V | {before[0] * 1000:.1f} | "
-                     f"{str(before[1])} | {after[0] * 1000:.1f} | {str(after[1])} |")
+        lines.append(f"| {limit_text(row, side, limit)} | {before[0] * 1000:.1f} | {before[1]} | {after[0] * 1000:.1f} | "
+                     f"{after[1]} |")
     lines += ["", "## Triangle", "",
               "Trip points on the triangle and their shift from the .dc trip point of the same netlist, in mV.", "",
               "| Corner | Temp (C) | VDD (V) | Pre-layout VH (V) | Shift | VL (V) | Shift | Extracted VH (V) | Shift | "
@@ -512,7 +508,7 @@ def report(kit, cells, limits_path, samples, folder, workers=1):
               "| Where | VH mean (V) | VH sigma (mV) | VL mean (V) | VL sigma (mV) | Width mean (V) | Width sigma (mV) |",
               "|---|---|---|---|---|---|---|"]
     for corner, table in spreads.items():
-        lines.append(f"| {str(corner)} | " + " | ".join(f"{table[name][0]:.4f} | {table[name][1] * 1000:.2f}"
+        lines.append(f"| {corner} | " + " | ".join(f"{table[name][0]:.4f} | {table[name][1] * 1000:.2f}"
                                                                for name in ROWS) + " |")
     lines += ["", "Every sample ran in its first attempt." if not again_dc else RERUN_DC + "; ".join(again_dc) + "."]
     lines += ["", "| Limit | Mean less or plus 3 sigma (V) | Margin (mV) | Where |", "|---|---|---|---|"]
@@ -520,8 +516,7 @@ def report(kit, cells, limits_path, samples, folder, workers=1):
         limit = bounds[row][0 if side == "min" else 1]
         mean, sigma = spreads[corner][row][:2]
         edge = mean - 3 * sigma if side == "min" else mean + 3 * sigma
-        lines.append(f"| {row} {'at least' if side == 'min' else 'at most'} {limit:g} V | {edge:.4f} | {margin * 1000:.1f} | "
-                     f"{str(corner)} |")
+        lines.append(f"| {limit_text(row, side, limit)} | {edge:.4f} | {margin * 1000:.1f} | {corner} |")
     return "\n".join(lines) + "\n"
 
 
