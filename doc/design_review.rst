@@ -190,7 +190,7 @@ The findings below come from the design review of the plan, held before design w
    * - T1
      - The third review: the 0.5 V runaway bound of DR13 takes the 1 ns edge's coupling into m for a failed step. m rose 0.467 V over VDD with one INV2 unit and 0.482 V with two on the SKY130 schematic, and 0.528 V at a crossing, while the runaways seen were tens of volts or more.
      - serious
-     - A runaway is a node more than 1 V past a rail in both transient decks, and the tran deck prints m_overshoot_v. The plan and S2 were corrected with it. On IHP the HV devices are specified for VGS up to 3.3 V, so INV2's gate sees VDD plus m's overshoot at each edge, 3.77 V at ff, 125 C, 3.465 V.
+     - A runaway is a node more than 1 V past a rail in both transient decks, and the tran deck prints m_overshoot_v. The plan and S2 were corrected with it. The SG13G2 process specification rates the HV devices for VGS up to 3.3 V only at gate lengths of at least 0.6 um (nfet) and 0.5 um (pfet), which INV2's 0.45 and 0.4 um devices are not, and INV2's gate also sees VDD plus m's overshoot at each edge, 3.77 V at ff, 125 C, 3.465 V.
      - As S2.
    * - T2
      - The third review: a 40-sample 3-sigma row rests on its draw. The own row width_low_3sigma on the first-cut SKY130 cell at ff, 125 C, 3.135 V read 0.7198 V with signoff's seeds 1 to 40, 0.7099 V with seeds 9401 to 9440 and 0.7121 V from 200 samples, so its true margin was about 12 mV, not 20 mV.

@@ -161,8 +161,11 @@ def test_figures_sit_in_their_tables_with_their_notes(inputs, capsys):
 
     for heading, names, note in (
             ("Input", datasheet.INPUT_FIGURES, "The input reaches `out` through R1 and R2 in series, so a driver must "
-             "source current into `in` before the rising trip and sink it before the falling trip, and the delay rows "
-             "above hold for a 100 fF load."),
+             "source current into `in` before the rising trip and sink it before the falling trip. The delay rows "
+             "above hold for a 100 fF load and 1 ns input edges from rail to rail. The delay from the input's "
+             "crossing of the trip point grows with the input's edge time, because the loop's regeneration at the "
+             "fold starts slowly, so these rows do not bound the delay after a slower edge. On IHP SG13G2 the delay "
+             "after a slow edge can be longer than 10 ns. The source resistance row"),
             ("Supply current", datasheet.SUPPLY_FIGURES, "INV2, R2 and R1 into the driver")):
         section = text.split(f"\n### {heading}\n", 1)[1].split("\n#", 1)[0]
         parameters = [line.split("|")[1].strip() for line in section.splitlines() if line.startswith("| ")][1:]
@@ -171,6 +174,16 @@ def test_figures_sit_in_their_tables_with_their_notes(inputs, capsys):
     assert "nominal models at every condition" in text and "8 mismatch samples at tt, 27 C and 3.3 V" in text
     assert "The mismatch at the supply extremes (3.135 V and 3.3 V) is reported in the Mismatch section of " \
            "*Hysteresis study, ihp-sg13g2*." in text
+
+
+@pytest.mark.parametrize("rise, fall", [(12, 10), (10, 12)])
+def test_edge_note_names_the_largest_delay_limit(rise, fall):
+    delays = [datasheet.Spec("delay_rise", "", "ns", high=rise), datasheet.Spec("delay_fall", "", "ns", high=fall),
+              datasheet.Spec("width", "", "V", low=0.7, high=15)]
+
+    assert datasheet.edge_note("ihp-sg13g2", delays).endswith(" can be longer than 12 ns.")
+    assert "longer than" not in datasheet.edge_note("sky130", delays)
+    assert "1 ns input edges from rail to rail" in datasheet.edge_note("sky130", delays)
 
 
 def test_temperature_figure_plots_the_run_values(inputs):

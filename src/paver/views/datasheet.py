@@ -61,8 +61,12 @@ SIGNS = {
     "zero or positive": lambda value: value >= 0,
 }
 
-# the delay rows must all be specified at this load, which the Input section states
+# the delay rows must all be specified at this load, which the Input section states with the tran deck's edges
 LOAD = "100 fF"
+EDGE = "1 ns"
+
+# kits whose cell can take longer than the delay limit after a slow input edge
+SLOW_EDGE_PAST_LIMIT = ("ihp-sg13g2",)
 
 # largest allowed difference between width and vh - vl of a sample, in V
 WIDTH_TOLERANCE = 1e-3
@@ -567,6 +571,17 @@ def worst(spec, entries):
     return min(values) if spec.low is not None and spec.high is None else max(values)
 
 
+def edge_note(kit_name, swept):
+    """The Input section's sentences on the load and input edges of the delay rows."""
+    note = (f"The delay rows above hold for a {LOAD} load and {EDGE} input edges from rail to rail. The delay from the "
+            "input's crossing of the trip point grows with the input's edge time, because the loop's regeneration at "
+            "the fold starts slowly, so these rows do not bound the delay after a slower edge.")
+    if kit_name in SLOW_EDGE_PAST_LIMIT:
+        limit = max((spec for spec in swept if spec.name.startswith("delay")), key=lambda spec: spec.high)
+        note += f" On {TITLES[kit_name]} the delay after a slow edge can be longer than {limit.high:g} {limit.unit}."
+    return note
+
+
 def page(kit, specs, rows, values, characterisation, layout_size, run, pictures):
     swept = [spec for spec in specs if spec.conditions]
     statistics = sorted((spec for spec in specs if spec.statistic), key=lambda spec: spec.statistic != "3sigma")
@@ -644,9 +659,9 @@ def page(kit, specs, rows, values, characterisation, layout_size, run, pictures)
 
     notes = {
         "Input": "The input reaches `out` through R1 and R2 in series, so a driver must source current into `in` "
-                 "before the rising trip and sink it before the falling trip, and the delay rows above hold for a "
-                 f"{LOAD} load. The source resistance row is found with the nominal models at every condition, against "
-                 "the limits of VH, VL and the width narrowed by three standard deviations of "
+                 f"before the rising trip and sink it before the falling trip. {edge_note(kit['name'], swept)} The "
+                 "source resistance row is found with the nominal models at every condition, against the limits of "
+                 "VH, VL and the width narrowed by three standard deviations of "
                  f"{len(characterisation.samples)} mismatch samples at {TYPICAL[0]}, {TYPICAL[1]:g} C and "
                  f"{TYPICAL[2]:g} V.",
         "Supply current": "The supply current is that drawn from `vdd`. In the high state the current of the input "

@@ -37,7 +37,7 @@ signoff runs DRC, LVS, R and C extraction, every row of the specification and th
 | `make views` | `make symbol`, `make lef`, `make model`, `make characterised` and the datasheets under build/doc |
 | `make symbol` | cells/schmitt.sym against both cell netlists, and both xschem testbenches (cells/schmitt_tb_*.sch) netlisted by xschem and run by ngspice |
 | `make lef` | build/lef/schmitt_*.lef, the abstract of each layout, which signoff checks against the GDS |
-| `make model`, `make test-model` | build/views/schmitt.osdi from views/schmitt.va with OpenVAF and a model card a kit, and the model against the extracted transistors at tt, 27 C through 0 and 10 kOhm, into 100 fF and 1 pF and at the three supplies |
+| `make model`, `make test-model` | build/views/schmitt.osdi from views/schmitt.va with OpenVAF and a model card a kit, and the model against the extracted transistors at tt, 27 C with 1 ns input edges through 0 and 10 kOhm, into 100 fF and 1 pF and at the three supplies |
 | `make characterised` | build/views/*/figures.csv, loop.csv and samples.csv: the .dc loop, input and supply current and the largest source resistance at every condition, and 40 mismatch samples, on each extracted netlist |
 | `make datasheets` | doc/datasheet_*.md and their pictures, from the sign-off run stored in doc/runs and the characterisation |
 | `make lvs-view` | build/cells/schmitt_ihp.lvs.cdl, the IHP schematic typed for the kit's KLayout LVS deck with the layout's dummies and taps (cells/schmitt_ihp.lvs.toml) |
@@ -91,7 +91,7 @@ Both kits end in `SIGNOFF PASS` in the clean-clone CI run at commit bb65a20 (two
 | width_low_3sigma | at least 0.7 V | 0.72481 V | ff, 125 C, 3.135 V, mean and 3 sigma of 40 samples | 24.8 mV |
 | bistable_samples | at least 2.8 V | 3.2889 V | tt, 125 C, 3.3 V, sample 10 | 488.9 mV |
 
-The tran deck also prints m_overshoot_v, the largest excursion of node m past a rail at the 1 ns input edges. It was at most 0.302 V on IHP (ff, 125 C, 3.465 V) and 0.328 V on SKY130 (ff, 125 C, 3.465 V). On IHP the HV devices are specified for VGS up to 3.3 V (SG13G2 process specification, section HV-NMOS), so INV2's gate sees VDD plus this overshoot at each edge, 3.77 V there. The SKY130 rising delay is over the plan's 7 ns budget and within the 10 ns limit (design review, DR10).
+The tran deck also prints m_overshoot_v, the largest excursion of node m past a rail at the 1 ns input edges. It was at most 0.302 V on IHP (ff, 125 C, 3.465 V) and 0.328 V on SKY130 (ff, 125 C, 3.465 V). The SG13G2 process specification (sections HV-NMOS and HV-PMOS) rates the HV devices for VGS up to 3.3 V only at gate lengths of at least 0.6 um (nfet) and 0.5 um (pfet). INV2's devices are 0.45 and 0.4 um long, so they run outside that rating at every supply, and their gates also see VDD plus this overshoot at each edge, 3.77 V there. The SKY130 rising delay is over the plan's 7 ns budget and within the 10 ns limit (design review, DR10).
 
 The study (doc/study_ihp.md, doc/study_sky130.md, written by `make studies` at commit bb65a20) runs the plain .dc sweeps and the 10 kHz triangle on the pre-layout netlist and on the extracted netlist that IHP's sign-off also simulates, at all 45 conditions. The .dc trip points are read on a 1 mV grid, so a difference of 1 mV between the netlists is one step.
 
@@ -143,7 +143,7 @@ The fault startup_deleted, the start-up switch deleted, leaves the start-up row 
 
 ## Status
 
-Both cells are sized by the tool, drawn, and signed off with every planted fault caught. The study covers both netlists of both kits, the triangle, the mismatch at the supply extremes and the crossings. On IHP the kit's own KLayout LVS deck also matches the layout, and the project measures LU.b and the wide-metal spacing rules (doc/notes.md, section KLayout LVS and rule measures on IHP). The hand-over views are built on both kits: the xschem symbol with a testbench a kit, the LEF abstract that signoff checks, the Verilog-A model compared with the transistors through 0 and 10 kOhm of source resistance, and the datasheet (doc/notes.md, section Views). The Miller op-amp on IHP is sized and meets every row on its schematic, and its layout is not drawn yet (doc/notes.md, section Miller op-amp). The SKY130 Miller op-amp and the folded cascodes are not built yet. signoff/pending lists every unmet figure and every part still to be built.
+Both cells are sized by the tool, drawn, and signed off with every planted fault caught. The study covers both netlists of both kits, the triangle, the mismatch at the supply extremes and the crossings. On IHP the kit's own KLayout LVS deck also matches the layout, and the project measures LU.b and the wide-metal spacing rules (doc/notes.md, section KLayout LVS and rule measures on IHP). The hand-over views are built on both kits: the xschem symbol with a testbench a kit, the LEF abstract that signoff checks, the Verilog-A model compared with the transistors at 1 ns edges through 0 and 10 kOhm of source resistance, and the datasheet (doc/notes.md, section Views). The Miller op-amp on IHP is sized and meets every row on its schematic, and its layout is not drawn yet (doc/notes.md, section Miller op-amp). The SKY130 Miller op-amp and the folded cascodes are not built yet. signoff/pending lists every unmet figure and every part still to be built.
 
 ## Documents
 

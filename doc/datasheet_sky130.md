@@ -55,7 +55,7 @@ These rows come from 40 mismatch samples at each condition shown. A 3-sigma row 
 | VL change per kOhm of source resistance, largest in magnitude | -26 | mV/kOhm | ff, -40 C, 3.465 V |
 | Width change per kOhm of source resistance, largest | 51 | mV/kOhm | ff, 27 C, 3.465 V |
 
-The input reaches `out` through R1 and R2 in series, so a driver must source current into `in` before the rising trip and sink it before the falling trip, and the delay rows above hold for a 100 fF load. The source resistance row is found with the nominal models at every condition, against the limits of VH, VL and the width narrowed by three standard deviations of 40 mismatch samples at tt, 27 C and 3.3 V.
+The input reaches `out` through R1 and R2 in series, so a driver must source current into `in` before the rising trip and sink it before the falling trip. The delay rows above hold for a 100 fF load and 1 ns input edges from rail to rail. The delay from the input's crossing of the trip point grows with the input's edge time, because the loop's regeneration at the fold starts slowly, so these rows do not bound the delay after a slower edge. The source resistance row is found with the nominal models at every condition, against the limits of VH, VL and the width narrowed by three standard deviations of 40 mismatch samples at tt, 27 C and 3.3 V.
 
 *Characterised by python -m paver.views.characterise on build/extracted/sky130/schmitt.spice, whose SHA-256 begins 5da76be78cd41b53.*
 

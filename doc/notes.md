@@ -181,7 +181,7 @@ The symbol cells/schmitt.sym serves both kits, since both subcircuits have the p
 
 `make lef` writes the abstract of each layout from its GDS. SIZE is the cell's bounding box, since neither layout draws a boundary layer. Each port's PIN holds all of its net's metal on the layer of its label (Metal2 on IHP, met2 on SKY130). Every metal layer that the cell uses is obstructed over the whole cell, so that no wire of the level above runs beside node a or over the resistor units, and no router spaces a wire by the minimum rule alone beside the cell's wide metal. The pin layer's OBS keeps a cut-out round each pin (0.24 um, M2.e, on IHP and 0.30 um on SKY130), and the layer above keeps an opening over each pin where a via can land, grown by the routing space, since no pin reaches a side of the cell. Layers above the cell's own (Metal4 to TopMetal2, met4 and met5) stay free. On IHP one internal Metal2 pad lies at its drawn 0.21 um (M2.b) from a vss pad, and the OBS covers it as drawn. signoff's lef check passed on both kits in the run of this change (31.12 by 34.38 um on IHP, 32.84 by 35.555 um on SKY130, four pins, no bare metal).
 
-views/schmitt.va is the behavioural model. R1 runs from in to node a and R2 from a to out, so the model draws the cell's input current. Node a has a capacitance to vss, a comparator compares it with a threshold that moves from threshold_rise with the output low to threshold_fall with the output high, a first-order lag gives the delay, and out is pulled to vdd through r_out_rise and to vss through r_out_fall as the lag's level sets, so the delay follows the load and the output's current is drawn from the supplies. The model has no events, because OpenVAF compiles none. The card of each kit (`make model`) takes VH, VL and both delays at tt, 27 C, 3.3 V from the stored sign-off run, and R1 and R2 from an operating point of one resistor unit at tt, 27 C (19.998 kOhm on IHP, 20.001 kOhm on SKY130). The thresholds are those at node a with R2 in series with the output resistance. INV1's gate loads node a, so the transistors' delay grows by about 2 ns through 10 kOhm of source resistance. The capacitance at a is therefore fitted to the mean delay shift of the pre-layout schematic through 10 kOhm (218 fF on IHP, 196 fF on SKY130). Each output resistance is fitted to the extracted netlist's extra delay from 100 fF to 1 pF, as ln 2 r_out 0.9 pF, since INV2 is the layout's (705 and 715 Ohm on IHP, 1093 and 1036 Ohm on SKY130). Each lag is the stored delay less node a's own RC delay and the output's share at 100 fF (1.94 and 1.21 ns on IHP, 3.38 and 2.61 ns on SKY130), and the card refuses a lag or an output resistance at or below zero. `make test-model` compares the model with the extracted transistors at tt, 27 C. In the run of this change:
+views/schmitt.va is the behavioural model. R1 runs from in to node a and R2 from a to out, so the model draws the cell's input current. Node a has a capacitance to vss, a comparator compares it with a threshold that moves from threshold_rise with the output low to threshold_fall with the output high, a first-order lag gives the delay, and out is pulled to vdd through r_out_rise and to vss through r_out_fall as the lag's level sets, so the delay follows the load and the output's current is drawn from the supplies. The model has no events, because OpenVAF compiles none. The card of each kit (`make model`) takes VH, VL and both delays at tt, 27 C, 3.3 V from the stored sign-off run, and R1 and R2 from an operating point of one resistor unit at tt, 27 C (19.998 kOhm on IHP, 20.001 kOhm on SKY130). The thresholds are those at node a with R2 in series with the output resistance. INV1's gate loads node a, so the transistors' delay grows by about 2 ns through 10 kOhm of source resistance. The capacitance at a is therefore fitted to the mean delay shift of the pre-layout schematic through 10 kOhm (218 fF on IHP, 196 fF on SKY130). Each output resistance is fitted to the extracted netlist's extra delay from 100 fF to 1 pF, as ln 2 r_out 0.9 pF, since INV2 is the layout's (705 and 715 Ohm on IHP, 1093 and 1036 Ohm on SKY130). Each lag is the stored delay less node a's own RC delay and the output's share at 100 fF (1.94 and 1.21 ns on IHP, 3.38 and 2.61 ns on SKY130), and the card refuses a lag or an output resistance at or below zero. `make test-model` compares the model with the extracted transistors at tt, 27 C, with the tran deck's 1 ns input edges from rail to rail. In the run of this change:
 
 | Kit | Condition | VH model / transistors | VL model / transistors | Rising delay | Falling delay |
 |---|---|---|---|---|---|
@@ -196,7 +196,7 @@ views/schmitt.va is the behavioural model. R1 runs from in to node a and R2 from
 | SKY130 | 3.135 V, 0 Ohm, 100 fF | 1.9451 / 1.9370 V | 1.1840 / 1.1726 V | 6.388 / 6.666 ns | 5.623 / 5.928 ns |
 | SKY130 | 3.465 V, 0 Ohm, 100 fF | 2.1499 / 2.1572 V | 1.3086 / 1.3195 V | 6.388 / 6.149 ns | 5.623 / 5.370 ns |
 
-The limits are 20 mV on VH and VL and 1 ns on each delay. The largest differences are the SKY130 rising delay through 10 kOhm, 0.62 ns, because the layout adds capacitance at node a that the schematic does not have, and the SKY130 VL at 3.135 V, 11.4 mV. The 1 pF rows agree largely by construction, because the output resistance is fitted to the same runs. With the input 0.4 V below vdd the model draws 3.97 uA from vdd on IHP against the transistors' 3.99 uA, and 3.96 against 3.99 uA on SKY130, within the 10% that compare holds. The model switches its output within a few picoseconds and draws no crowbar current. The fault model_threshold_wrong feeds the card VH itself as threshold_rise, which puts the model's VH about 500 mV off on both kits. tests/test_model.py plants two finer slips in a copy of the card generator. Swapped thresholds are caught on both kits (VH and VL 21.5 and 23.4 mV off through 10 kOhm on IHP, VL 23.9 mV off at 3.465 V on SKY130). Lags written as time constants, longer by 1/ln 2, are caught on SKY130 (1.74 ns) but not on IHP, where the largest delay difference is 0.969 ns at 3.465 V. That case is a listed miss.
+The limits are 20 mV on VH and VL and 1 ns on each delay. The model's delay is a fixed lag after its threshold and does not grow with the input's edge time as the cell's does, so after slower input edges the model's delay is shorter than the transistors'. The largest differences are the SKY130 rising delay through 10 kOhm, 0.62 ns, because the layout adds capacitance at node a that the schematic does not have, and the SKY130 VL at 3.135 V, 11.4 mV. The 1 pF rows agree largely by construction, because the output resistance is fitted to the same runs. With the input 0.4 V below vdd the model draws 3.97 uA from vdd on IHP against the transistors' 3.99 uA, and 3.96 against 3.99 uA on SKY130, within the 10% that compare holds. The model switches its output within a few picoseconds and draws no crowbar current. The fault model_threshold_wrong feeds the card VH itself as threshold_rise, which puts the model's VH about 500 mV off on both kits. tests/test_model.py plants two finer slips in a copy of the card generator. Swapped thresholds are caught on both kits (VH and VL 21.5 and 23.4 mV off through 10 kOhm on IHP, VL 23.9 mV off at 3.465 V on SKY130). Lags written as time constants, longer by 1/ln 2, are caught on SKY130 (1.74 ns) but not on IHP, where the largest delay difference is 0.969 ns at 3.465 V. That case is a listed miss.
 
 The datasheets take every specified figure from a stored copy of signoff's spec/values.csv and spec/table.md (doc/runs/schmitt_KIT, with run.txt naming the run, here the clean-clone CI run at commit 724cebc), so they are not simulated again when written. inputs.sha256 beside them records the cell netlist and the extracted netlist of that run, and the datasheet and the model card refuse to be written from a stored run whose design differs from the current one, so a change of the design needs a new named run. `make characterised` adds what signoff does not measure, on the extracted netlist. A .dc loop up and down in 1 mV steps at every condition gives the input current each way (into `in` before the rising trip, out of it before the falling trip), the supply current with the input at a rail, 0.4 V inside a rail on its own branch and at VDD/2 inside the window. With out high the input network's current flows from vdd through INV2, R2 and R1 into the driver, which the near-rail row holds. The supply current peaks sharply at each trip, where the loop folds, so a peak read on a sweep grows as the step shrinks (148 uA at 1 mV steps and 177 uA at 0.25 mV at tt, 27 C, 3.3 V on IHP) and is not given. A second loop through 1 kOhm of source resistance at every condition gives the shift of VH, VL and width per kOhm. Source resistance raises VH and the width and lowers VL, fastest where R1 is lowest. The largest source resistance keeps VH, VL and the width inside their limits narrowed by three standard deviations of 40 mismatch samples at tt, 27 C, 3.3 V (the study's .dc deck and seeds), at every condition. The 1 kOhm loops pick the condition where a row reaches its bound first, a bisection to 10 Ohm runs there, and the result rounded down to 100 Ohm is checked at all 45 conditions.
 
